@@ -1,0 +1,30 @@
+* sensor array fixture
+
+* pad with 1 pF and the kit's ESD diodes, 100 um2 each
+.subckt lp_pad pad vdd vss
+cpad  pad vss 1p
+xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
+xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+.ends lp_pad
+
+* one column, array switch in series with the sensor and its 2 pF
+.subckt lp_column vdd pad sel_b rsens=300k
+xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+rsens top pad {rsens}
+csens top pad 2p
+.ends lp_column
+
+* enable rising at 2 us, 2 ns edge through 500 ohm
+.subckt lp_enable en
+ven drive 0 pulse(0 {vdd} 2u 2n 2n 1 2)
+ren drive en 500
+.ends lp_enable
+
+* pad selected, ladder taps off, each through 500 ohm
+.subckt lp_pad_select vdd sel0 sel1 sel2 sel3 sel4
+rsel0 vdd sel0 500
+rsel1 sel1 0 500
+rsel2 sel2 0 500
+rsel3 sel3 0 500
+rsel4 sel4 0 500
+.ends lp_pad_select

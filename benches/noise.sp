@@ -1,0 +1,51 @@
+lapperiod analog noise at 300 kOhm, frozen transfer phase
+.include $ROOT/benches/fixture.spice
+
+* The transfer phase is held closed, so Csw hangs on sum. The sensor is fed
+* from vcm, which keeps its thermal noise and removes its DC current, and
+* 1 GOhm across Ci sets the operating point without loading the loop.
+
+vdd vdd 0 {vdd}
+vsens vsens 0 {2*vdd/3}
+ren vdd en 500
+xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
+
+* frozen phases
+rphg phg 0 500
+rphgb vdd phg_b 500
+rpht vdd pht 500
+rphtb pht_b 0 500
+
+* sensor column on the pad
+xpad sens vdd 0 lp_pad
+rcol col_b 0 500
+xcol vsens sens col_b lp_column rsens=300k
+
+* converter blocks with the top level's wire loads, the VCO held in reset as load
+xbias    vdd 0 en ib_int ib_vco lp_bias
+xdivider vdd 0 vcm_div lp_divider
+xladder  vdd 0 t1 t2 t3 t4 lp_ladder
+xmux     vdd 0 vcm_div sens t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
+xint     vdd 0 en vcm sum vctl ib_int lp_integrator
+xsc      vdd 0 sum phg phg_b pht pht_b lp_sc
+cw_sum   sum  0 100f
+cw_vcm   vcm_div 0 20f
+cw_vctl  vctl 0 20f
+xvco     vdd 0 0 vctl ib_vco idle_phg idle_phg_b idle_pht idle_pht_b idle_out lp_vco
+rdc      vctl sum 1g
+
+* noise input at the + input of the integrator
+vin vcm_div vcm dc 0 ac 1
+
+.control
+set num_threads=1
+op
+let vsum_v = v(sum)
+let vctl_v = v(vctl)
+echo "vsum_v = $&vsum_v"
+echo "vctl_v = $&vctl_v"
+noise v(vctl) vin dec 20 1 10meg
+setplot noise1
+wrdata spectrum.dat inoise_spectrum
+.endc
+.end

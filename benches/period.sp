@@ -1,0 +1,47 @@
+lapperiod period at 300 kOhm
+.include $ROOT/cells/lapperiod.spice
+.include $ROOT/benches/fixture.spice
+
+* supply and inputs
+vdd vdd 0 {vdd}
+xen en lp_enable
+xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
+
+* sensor column on the pad
+xpad sens vdd 0 lp_pad
+vcol colx 0 0
+rcol colx col_b 500
+xcol vdd sens col_b lp_column rsens=300k
+
+xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
+cout out 0 0.2p
+
+.save v(out) v(vdd)
+
+.control
+set num_threads=1
+tran 2n 190u
+let half = v(vdd)[0] / 2
+
+* average the last 20 output periods
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(out)=$&half rise=1 from=160u
+meas tran t_last when v(out)=$&half rise=21 from=160u
+if t_first < 0 or t_last < 0
+  echo "period: out did not toggle in the window"
+else
+let period_us = (t_last - t_first) / 20 * 1e6
+let gain_error_pct = abs(period_us / 1.5 - 1) * 100
+
+* swing of out over the same window
+meas tran out_high max v(out) from=160u
+meas tran out_low min v(out) from=160u
+let swing_pct = (out_high - out_low) / v(vdd)[0] * 100
+
+echo "period_us = $&period_us"
+echo "gain_error_pct = $&gain_error_pct"
+echo "swing_pct = $&swing_pct"
+end
+.endc
+.end

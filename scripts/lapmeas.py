@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""lapperiod bench measurements"""
+
+import argparse
+import math
+import os
+import sys
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    rows = []
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}")
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != columns:
+            raise MeasureError(f"{path}:{number}: expected {columns} columns, got {len(fields)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+# best-fit line
+
+def fit_line(resistances, periods):
+    if len(resistances) != len(periods) or len(resistances) < 3:
+        raise MeasureError("a line needs at least three points")
+    if len(set(resistances)) != len(resistances):
+        raise MeasureError("repeated resistance")
+    if min(periods) <= 0:
+        raise MeasureError("period not positive")
+    count = len(resistances)
+    mean_r = sum(resistances) / count
+    mean_t = sum(periods) / count
+    spread = sum((r - mean_r) ** 2 for r in resistances)
+    slope = sum((r - mean_r) * (t - mean_t) for r, t in zip(resistances, periods)) / spread
+    intercept = mean_t - slope * mean_r
+    errors = [abs(t - (slope * r + intercept)) / t * 100 for r, t in zip(resistances, periods)]
+    return slope, intercept, max(errors)
+
+
+def linearity(path):
+    rows = read_table(path, 2)
+    resistances = [row[0] for row in rows]
+    periods = [row[1] for row in rows]
+    slope, intercept, error = fit_line(resistances, periods)
+    if slope <= 0:
+        raise MeasureError("period falls with resistance")
+    return {
+        "error_pct": error,
+        "slope_ps_per_ohm": slope * 1e12,
+        "intercept_ohm": intercept / slope,
+    }
+
+
+# ratio of adjacent ladder taps
+
+def ratio_error(resistances, periods):
+    if len(resistances) != len(periods) or len(resistances) < 2:
+        raise MeasureError("a ratio needs at least two taps")
+    pairs = sorted(zip(resistances, periods))
+    if any(b[0] <= a[0] for a, b in zip(pairs, pairs[1:])):
+        raise MeasureError("repeated tap")
+    if min(periods) <= 0:
+        raise MeasureError("period not positive")
+    errors = [abs((b[1] / a[1]) / (b[0] / a[0]) - 1) * 100 for a, b in zip(pairs, pairs[1:])]
+    return max(errors)
+
+
+def ladder(path):
+    rows = read_table(path, 2)
+    return {"ratio_error_pct": ratio_error([row[0] for row in rows], [row[1] for row in rows])}
+
+
+# settling after a step
+
+def settling_time(edges, step, tolerance, final_count=4):
+    edges = sorted(edges)
+    periods = [(edges[index], edges[index + 1] - edges[index]) for index in range(len(edges) - 1)]
+    after = [(start, period) for start, period in periods if start >= step]
+    if len(after) < final_count + 2:
+        raise MeasureError("too few periods after the step")
+    if min(period for _, period in after) <= 0:
+        raise MeasureError("edges out of order")
+    final = sum(period for _, period in after[-final_count:]) / final_count
+    settled_from = None
+    for start, period in after:
+        if abs(period / final - 1) > tolerance:
+            settled_from = None
+        elif settled_from is None:
+            settled_from = start
+    if settled_from is None or settled_from >= after[-final_count][0]:
+        raise MeasureError("period not settled before the record ends")
+    return settled_from - step, final
+
+
+def settling(path, step, tolerance):
+    edges = [row[0] for row in read_table(path, 1)]
+    time, final = settling_time(edges, step, tolerance)
+    return {"time_us": time * 1e6, "final_us": final * 1e6}
+
+
+# analog noise over the counting window
+
+def window_gain(frequency, window):
+    x = math.pi * frequency * window
+    return 1.0 if x == 0 else (math.sin(x) / x) ** 2
+
+
+def window_noise(frequencies, densities, window):
+    """rms of a noise voltage averaged over window, from a one-sided density in V/rtHz"""
+    if len(frequencies) < 2:
+        raise MeasureError("a spectrum needs at least two points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies not rising")
+    if min(densities) < 0:
+        raise MeasureError("negative noise density")
+    total = 0.0
+    for index in range(len(frequencies) - 1):
+        f0, f1 = frequencies[index], frequencies[index + 1]
+        # split each span so the sinc lobes are resolved
+        pieces = max(1, int(math.ceil((f1 - f0) * window * 8)))
+        for piece in range(pieces):
+            fa = f0 + (f1 - f0) * piece / pieces
+            fb = f0 + (f1 - f0) * (piece + 1) / pieces
+            da = densities[index] + (densities[index + 1] - densities[index]) * piece / pieces
+            db = densities[index] + (densities[index + 1] - densities[index]) * (piece + 1) / pieces
+            total += 0.5 * (da * da * window_gain(fa, window) + db * db * window_gain(fb, window)) * (fb - fa)
+    return math.sqrt(total)
+
+
+def sampled_noise(csw, vcm, cycles, temperature):
+    """relative charge noise of cycles packets, kT/C of both phases"""
+    kelvin = temperature + 273.15
+    return math.sqrt(2 * BOLTZMANN * kelvin * csw * cycles) / (cycles * csw * vcm)
+
+
+def resistance_noise(path, window, vdd, csw, cycles, temperature):
+    rows = read_table(path, 2)
+    frequencies = [row[0] for row in rows]
+    densities = [row[1] for row in rows]
+    vn = window_noise(frequencies, densities, window)
+    analog = 4.5 / vdd * vn
+    sampled = sampled_noise(csw, 2 * vdd / 3, cycles, temperature)
+    return {
+        "resolution_pct": math.hypot(analog, sampled) * 100,
+        "input_uv": vn * 1e6,
+        "sampled_pct": sampled * 100,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="lapperiod bench measurements")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    line = commands.add_parser("linearity", help="best-fit line through resistance and period")
+    line.add_argument("table")
+
+    taps = commands.add_parser("ladder", help="worst ratio of adjacent tap periods")
+    taps.add_argument("table")
+
+    step = commands.add_parser("settling", help="settling time from rising-edge times")
+    step.add_argument("edges")
+    step.add_argument("--step", type=float, required=True, help="time of the step, s")
+    step.add_argument("--tolerance", type=float, default=1e-3)
+
+    noise = commands.add_parser("noise", help="resistance noise over the counting window")
+    noise.add_argument("spectrum", help="frequency and input noise density in V/rtHz")
+    noise.add_argument("--window", type=float, required=True, help="counting window, s")
+    noise.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), required="SIGNOFF_VDD" not in os.environ)
+    noise.add_argument("--csw", type=float, default=1.25e-12)
+    noise.add_argument("--cycles", type=int, default=128)
+    noise.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), required="SIGNOFF_TEMP" not in os.environ)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "linearity":
+            figures = linearity(args.table)
+        elif args.command == "ladder":
+            figures = ladder(args.table)
+        elif args.command == "settling":
+            figures = settling(args.edges, args.step, args.tolerance)
+        else:
+            figures = resistance_noise(args.spectrum, args.window, args.vdd, args.csw, args.cycles, args.temp)
+    except MeasureError as error:
+        print(f"lapmeas: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import lapmeas  # noqa: E402
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+# best-fit line
+
+def test_line_exact_gives_intercept_and_slope(tmp_path):
+    rows = "".join(f"{r} {5e-12 * (r + 300)}\n" for r in (100e3, 200e3, 500e3, 1e6))
+    figures = lapmeas.linearity(write(tmp_path, "p.dat", rows))
+    assert figures["error_pct"] < 1e-9
+    assert figures["slope_ps_per_ohm"] == pytest.approx(5.0, rel=1e-9)
+    assert figures["intercept_ohm"] == pytest.approx(300.0, rel=1e-6)
+
+
+def test_line_negative_intercept_keeps_its_sign(tmp_path):
+    rows = "".join(f"{r} {5e-12 * (r - 800)}\n" for r in (100e3, 200e3, 500e3, 1e6))
+    figures = lapmeas.linearity(write(tmp_path, "p.dat", rows))
+    assert figures["intercept_ohm"] == pytest.approx(-800.0, rel=1e-6)
+
+
+def test_line_error_is_share_of_reading():
+    resistances = [100e3, 200e3, 500e3, 1e6]
+    periods = [5e-12 * r for r in resistances]
+    periods[0] *= 1.01
+    _, _, error = lapmeas.fit_line(resistances, periods)
+    # the lowest point has leverage 0.5, so half the 1 % bump stays as its residual
+    assert error == pytest.approx(0.5 / 1.01, rel=1e-6)
+
+
+def test_line_worst_found_in_either_order():
+    resistances = [100e3, 200e3, 500e3, 1e6]
+    periods = [5e-12 * r for r in resistances]
+    periods[1] *= 1.004
+    periods[3] *= 0.998
+    forward = lapmeas.fit_line(resistances, periods)[2]
+    backward = lapmeas.fit_line(resistances[::-1], periods[::-1])[2]
+    assert forward == pytest.approx(backward, rel=1e-9)
+    assert forward > 0.2
+
+
+def test_line_falling_period_fails(tmp_path):
+    rows = "".join(f"{r} {1e-6 - 1e-13 * r}\n" for r in (100e3, 200e3, 500e3))
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.linearity(write(tmp_path, "p.dat", rows))
+
+
+@pytest.mark.parametrize("text", ["", "100000 5e-7\n200000\n300000 1.5e-6\n", "100000 abc\n200000 1e-6\n300000 1.5e-6\n",
+                                  "100000 nan\n200000 1e-6\n300000 1.5e-6\n", "100000 5e-7\n200000 1e-6\n"])
+def test_line_garbled_input_fails(tmp_path, text):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.linearity(write(tmp_path, "p.dat", text))
+
+
+def test_line_missing_file_fails(tmp_path):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.linearity(str(tmp_path / "none.dat"))
+
+
+# ladder ratio
+
+def test_ladder_exact_ratio_is_zero(tmp_path):
+    rows = "".join(f"{r} {5e-12 * r}\n" for r in (100e3, 200e3, 400e3, 800e3))
+    assert lapmeas.ladder(write(tmp_path, "l.dat", rows))["ratio_error_pct"] < 1e-9
+
+
+def test_ladder_worst_pair_in_both_orders():
+    taps = [100e3, 200e3, 400e3, 800e3]
+    periods = [5e-12 * r for r in taps]
+    periods[2] *= 1.01
+    # 400k/200k reads 2.02 and 800k/400k reads 1.98: both 1 %
+    assert lapmeas.ratio_error(taps, periods) == pytest.approx(1.0, rel=1e-6)
+    periods[1] *= 0.97
+    forward = lapmeas.ratio_error(taps, periods)
+    backward = lapmeas.ratio_error(taps[::-1], periods[::-1])
+    assert forward == backward == pytest.approx((1.01 / 0.97 - 1) * 100, rel=1e-6)
+
+
+def test_ladder_offset_lowers_ratio():
+    taps = [100e3, 200e3]
+    periods = [5e-12 * (r + 1000) for r in taps]
+    # R0 of 1 kOhm moves 200k/100k by about R0 / 200 kOhm
+    assert lapmeas.ratio_error(taps, periods) == pytest.approx((1 - 201 / 202) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "100000 5e-7\n", "100000 5e-7\n100000 5e-7\n", "100000 5e-7\n200000 0\n"])
+def test_ladder_garbled_input_fails(tmp_path, text):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.ladder(write(tmp_path, "l.dat", text))
+
+
+# settling
+
+def edges_with_step(step, early, late, count_early, count_late, bend=None):
+    time, edges = 0.0, []
+    for _ in range(count_early):
+        edges.append(time)
+        time += early
+    for index in range(count_late):
+        edges.append(time)
+        period = late if bend is None else late * (1 + bend * math.exp(-index / 5))
+        time += period
+    return edges, step
+
+
+def test_settling_clean_step_settles_on_first_period():
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 30)
+    step = edges[10]
+    time, final = lapmeas.settling_time(edges, step, 1e-3)
+    assert time == pytest.approx(0.0, abs=1e-12)
+    assert final == pytest.approx(5e-6, rel=1e-9)
+
+
+def test_settling_exponential_tail():
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 60, bend=-0.2)
+    step = edges[10]
+    time, _ = lapmeas.settling_time(edges, step, 1e-3)
+    # 0.2 * exp(-n/5) < 1e-3 from n = 27, each period about 5 us
+    assert 120e-6 < time < 140e-6
+
+
+def test_settling_late_excursion_counts():
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 40)
+    step = edges[10]
+    edges[30] += 0.1e-6
+    time, _ = lapmeas.settling_time(edges, step, 1e-3)
+    assert time > edges[30] - step
+
+
+def test_settling_unsettled_record_fails():
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 12, bend=-0.2)
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.settling_time(edges, edges[10], 1e-3)
+
+
+def test_settling_garbled_file_fails(tmp_path):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.settling(write(tmp_path, "e.dat", "1e-6\nx\n"), 0, 1e-3)
+
+
+# window noise
+
+def test_white_noise_over_window():
+    density = 1e-6
+    window = 100e-6
+    frequencies = [index * 50.0 for index in range(0, 40001)]
+    vn = lapmeas.window_noise(frequencies, [density] * len(frequencies), window)
+    # one-sided white noise through a window average: S / (2 T)
+    assert vn == pytest.approx(density / math.sqrt(2 * window), rel=0.02)
+
+
+def test_noise_scales_with_window():
+    frequencies = [index * 100.0 for index in range(0, 20001)]
+    short = lapmeas.window_noise(frequencies, [1e-6] * len(frequencies), 50e-6)
+    long = lapmeas.window_noise(frequencies, [1e-6] * len(frequencies), 200e-6)
+    assert short / long == pytest.approx(2.0, rel=0.05)
+
+
+def test_sampled_noise_formula():
+    value = lapmeas.sampled_noise(1.25e-12, 1.2, 128, 27)
+    expected = math.sqrt(2 * 1.380649e-23 * 300.15 * 1.25e-12 * 128) / (128 * 1.25e-12 * 1.2)
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+def test_resistance_noise_gain(tmp_path):
+    rows = "".join(f"{index * 100.0} 1e-6\n" for index in range(0, 20001))
+    figures = lapmeas.resistance_noise(write(tmp_path, "n.dat", rows), 200e-6, 1.8, 1.25e-12, 128, 27)
+    analog = 4.5 / 1.8 * 1e-6 / math.sqrt(2 * 200e-6) * 100
+    assert figures["resolution_pct"] == pytest.approx(math.hypot(analog, figures["sampled_pct"]), rel=0.03)
+
+
+@pytest.mark.parametrize("text", ["10 1e-6\n", "10 1e-6\n5 1e-6\n", "10 -1e-6\n20 1e-6\n", "10 1e-6 3\n20 1e-6 3\n"])
+def test_noise_garbled_spectrum_fails(tmp_path, text):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.resistance_noise(write(tmp_path, "n.dat", text), 200e-6, 1.8, 1.25e-12, 128, 27)
+
+
+def test_command_line_reports_failure(tmp_path, capsys):
+    assert lapmeas.main(["linearity", str(tmp_path / "none.dat")]) == 1
+    assert "lapmeas:" in capsys.readouterr().err
