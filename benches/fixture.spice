@@ -1,10 +1,12 @@
 * sensor array fixture
 
 * pad with 1 pF and the kit's ESD diodes, 100 um2 each
+* The _esd variants are used because the plain diodes carry a 600 pOhm series
+* resistance that leaves tens of uA of rounding error on the pad node.
 .subckt lp_pad pad vdd vss
 cpad  pad vss 1p
-xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=100 perim=40
-xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5 area=100 perim=40
+xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=100 perim=40
+xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=100 perim=40
 .ends lp_pad
 
 * one column, array switch in series with the sensor and its 2 pF

@@ -26,22 +26,29 @@ let half = v(vdd)[0] / 2
 * average the last 20 output periods
 let t_first = -1
 let t_last = -1
+let t_fall = -1
 meas tran t_first when v(out)=$&half rise=1 from=160u
 meas tran t_last when v(out)=$&half rise=21 from=160u
-if t_first < 0 or t_last < 0
+meas tran t_fall when v(out)=$&half fall=1 from=160u
+if t_first < 0 or t_last < 0 or t_fall < t_first
   echo "period: out did not toggle in the window"
 else
-let period_us = (t_last - t_first) / 20 * 1e6
-let gain_error_pct = abs(period_us / 1.5 - 1) * 100
+  let period_us = (t_last - t_first) / 20 * 1e6
+  let gain_error_pct = abs(period_us / 1.5 - 1) * 100
 
-* swing of out over the same window
-meas tran out_high max v(out) from=160u
-meas tran out_low min v(out) from=160u
-let swing_pct = (out_high - out_low) / v(vdd)[0] * 100
+  * settled levels in the middle of one high and one low half
+  let quarter = (t_fall - t_first) / 4
+  let high_from = t_first + quarter
+  let high_to = t_fall - quarter
+  let low_from = t_fall + quarter
+  let low_to = t_fall + 3 * quarter
+  meas tran out_high avg v(out) from=$&high_from to=$&high_to
+  meas tran out_low avg v(out) from=$&low_from to=$&low_to
+  let swing_pct = (out_high - out_low) / v(vdd)[0] * 100
 
-echo "period_us = $&period_us"
-echo "gain_error_pct = $&gain_error_pct"
-echo "swing_pct = $&swing_pct"
+  echo "period_us = $&period_us"
+  echo "gain_error_pct = $&gain_error_pct"
+  echo "swing_pct = $&swing_pct"
 end
 .endc
 .end

@@ -1,0 +1,109 @@
+Design review of the lapperiod plan
+===================================
+
+The plan was broken by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner with real loads, the logic's
+sequences, and the CPU time of the longest run. Each finding below shows a
+failing case in the plan as it stood. The plan was then fixed, and no limit
+was eased. The last column names the test or run that covers the finding. A
+figure there names its run and says that it comes from the schematic. A
+finding whose part is not built yet says so, and has not been run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At slow_cold (1.62 V, vcm 1.08 V) a pfet_01v8 mirror load takes about
+       1.2 V and leaves the NMOS input pair almost no drain-source voltage, so
+       gain, PSRR and GBW collapse.
+     - high
+     - pfet_01v8_lvt mirror and second stage. The stability bench prints the
+       first-stage node voltages.
+     - @FINDING1@
+   * - 2
+     - An integrator offset moves the period by 4.5 Vos / VDD. A 3-sigma
+       mismatch offset of 2 to 4 mV costs 0.1 to 0.2 % of the supply row,
+       which runs without mismatch.
+     - high
+     - Input pair sized for about 1 mV at 3 sigma, systematic offset under
+       0.5 mV, chopping in step with the toggle once the corners close.
+     - Project row: supply bench with 10 mismatch samples. Not built yet, and
+       listed in the pending list.
+   * - 3
+     - The mux gate passes vcm, so only its PMOS conducts. A 300 ohm gate at
+       1.62 V falls to 120 to 170 ohm at 1.98 V, and with the array switch the
+       period moves by 0.06 to 0.11 % across the supply.
+     - high
+     - pfet_01v8_lvt gates, R_mux under 150 ohm at slow_cold with under 50 ohm
+       of change, array switch W 40 um.
+     - @FINDING3@
+   * - 4
+     - A counter of 70 flip-flops clocked at 50 MHz draws about 100 uA, so the
+       IP would draw about 165 uA against 90 uA, and an analog-only bench
+       would not see it.
+     - high
+     - Only the synchronizer, edge detector and running count are clocked
+       every cycle. The counter's netlist runs in the isupply bench.
+     - supply_current row with the counter's synthesized netlist. The counter
+       is not built yet, so the row is pending.
+   * - 5
+     - With an open sensor or a pad shorted to vss the VCO sits at its floor,
+       and a floor of 0.1 to 0.3 MHz reads 1.3 to 4 MOhm with overflow clear.
+     - high
+     - VCO below 60 kHz or stopped at the upper rail of vctl at every corner.
+       Every window ends at 65535 cycles.
+     - @FINDING5@
+   * - 6
+     - A deck with N converters steps all of them at the finest edge of any,
+       so linearity_wide with six copies costs 11 to 24 CPU minutes.
+     - high
+     - One converter a deck. Sensors are columns selected in turn, and the
+       supply bench moves its supply.
+     - @FINDING6@
+   * - 7
+     - After each packet the summing node dips, so the recovery term enters
+       R0 with a negative sign. With the wrong sign the model misses the
+       transistors by 0.54 % at typical.
+     - high
+     - R0 = R_mux + R_array - 1 / (2 pi GBW Ci), and the model takes R_array.
+     - @FINDING7@
+   * - 8
+     - The counter's only reset was en through two flip-flops, so with en tied
+       high at power-up sel can come up as 00011 and join the pad to a tap.
+     - medium
+     - Asynchronous reset on en low with synchronized release, sel decoded
+       from a state register, en low until VDD and clk_ref are valid.
+     - Reset test and logic bench. The counter is not built yet, so both are
+       pending.
+   * - 9
+     - The integrator drives Ci in series with the summing node, about
+       4.5 pF, and a 10 to 15 uA second stage gives 31 to 48 degrees at
+       fast_hot.
+     - medium
+     - Load budgeted as 4.6 pF, nulling resistor, GBW 4 MHz with Ci = 40 pF,
+       and the bench carries the full summing-node capacitance.
+     - @FINDING9@
+   * - 10
+     - At fast_hot the 100 kOhm tap is 89 kOhm and Csw is 12 % low, so a VCO
+       that tops out at 5 MHz clamps the tap and the first ladder ratio reads
+       1.96.
+     - medium
+     - VCO above 6.5 MHz at the lower rail at every corner.
+     - @FINDING10@
+   * - 11
+     - "0.1 mV in 200 ns" does not bound the transfer error, because the
+       whole cycle at 100 kOhm and fast_hot is about 200 ns, and a phase that
+       just meets it leaves 0.35 % after the best-fit line.
+     - medium
+     - The ground phase is the 10 to 25 ns one-shot with Ron Csw under 1 ns,
+       and the transfer phase settles to 0.5 mV in at least 130 ns.
+     - @FINDING11@
