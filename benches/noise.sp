@@ -1,12 +1,13 @@
 lapperiod analog noise at 300 kOhm, frozen transfer phase
 .include $ROOT/benches/fixture.spice
 
-* The transfer phase is held closed, so Csw hangs on sum. The sensor is fed
-* from vcm, which keeps its thermal noise and removes its DC current, and
-* 1 GOhm across Ci sets the operating point without loading the loop.
+* The transfer phase is held closed, so Csw hangs on sum. The sensor column's
+* top is AC ground through 1 F with no DC path, which keeps its thermal noise
+* and removes its DC current, and 1 GOhm across Ci sets the operating point.
 
 vdd vdd 0 {vdd}
-vsens vsens 0 {2*vdd/3}
+ccolumn vsens 0 1
+rcolumn vsens sum 1g
 ren vdd en 500
 xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
 

@@ -10,7 +10,6 @@ ren en_drive en 500
 xbias vdd vss en ib_bias ib_vco lp_bias
 vbias_sense ib_bias ib_int 0
 xdivider vdd vss vcm lp_divider
-xvcoin ib_vco ib_vco vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * place the integrator
 vsupply_sense vdd vdd_dut 0
@@ -21,17 +20,29 @@ xdut vdd_dut vss en vcm sum vctl ib_int lp_integrator
 .nodeset v(ib_int)=0.6
 
 * load the summing node as in the frozen transfer phase
-* Besides Ci inside the cell, sum carries Csw (1.25 pF, connected by pht), the
-* pad (1 pF), the sensor's own capacitance (2 pF, its far end at the array
-* switch, which is AC ground) and 100 fF of wiring. The sensor's resistance is
-* left out because in operation Csw balances its DC current.
-xcsw sum vss sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9
-cpad sum vss 1p
-csensor sum vss 2p
+* Csw hangs on sum through the closed transfer gate, the pad path of the mux is
+* on with the ladder on its off paths, and the sensor column sits on the pad.
+* The column's top is AC ground through 1 F and has no DC path, because in
+* operation Csw balances the sensor's DC current.
+.include $ROOT/benches/fixture.spice
+ccolumn vsens vss 1
+rcolumn vsens sum 1g
+xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
+xladder vdd vss t1 t2 t3 t4 lp_ladder
+xmux vdd vss vcm sens t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
+xpad sens vdd vss lp_pad
+rcol col_b vss 500
+xcol vsens sens col_b lp_column rsens=300k
+rphg phg vss 500
+rphgb vdd phg_b 500
+rpht vdd pht 500
+rphtb pht_b vss 500
+xsc vdd vss sum phg phg_b pht pht_b lp_sc
 cwire sum vss 0.1p
 
-* load vctl with the VCO gate
-cvco vctl vss 0.1p
+* load vctl with the VCO, held in reset
+xvco vdd vss vss vctl ib_vco idle_phg idle_phg_b idle_pht idle_pht_b idle_out lp_vco
+cwire_vctl vctl vss 20f
 
 * close the loop at DC
 * The 1 GOhm path closes the loop at DC only. vop sets vctl above sum by its
