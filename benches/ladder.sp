@@ -3,7 +3,7 @@ lapperiod ladder taps in turn
 .include $ROOT/benches/fixture.spice
 
 * tap windows, each switched break-before-make
-.param t1=80u t2=150u t3=240u tstop=340u
+.param t1=45u t2=80u t3=130u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -30,13 +30,13 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 340u
+tran 2n 185u
 
 * count periods at the end of each window
 compose resistance values 100e3 200e3 400e3 800e3
-compose window_start values 65u 130u 215u 300u
-compose window_end values 80u 150u 240u 340u
-compose periods values 16 16 8 8
+compose window_start values 36u 68u 108u 158u
+compose window_end values 45u 80u 130u 185u
+compose periods values 8 8 6 4
 .include $ROOT/benches/windows.ctl
 .endc
 .end

@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 1 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=80u t2=150u t3=240u tstop=340u
+.param t1=55u t2=100u t3=160u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -32,13 +32,13 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 340u
+tran 2n 240u
 
 * count periods at the end of each window
 compose resistance values 100e3 200e3 500e3 1e6
-compose window_start values 65u 130u 215u 300u
-compose window_end values 80u 150u 240u 340u
-compose periods values 16 16 8 6
+compose window_start values 40u 78u 130u 200u
+compose window_end values 55u 100u 160u 240u
+compose periods values 16 16 8 5
 .include $ROOT/benches/windows.ctl
 .endc
 .end

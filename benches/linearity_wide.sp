@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 3 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=80u t2=150u t3=250u t4=380u tstop=540u
+.param t1=50u t2=100u t3=170u t4=270u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -35,12 +35,12 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 540u
+tran 2n 420u
 
 * count periods at the end of each window
 compose resistance values 100e3 300e3 1e6 2e6 3e6
-compose window_start values 65u 130u 215u 335u 475u
-compose window_end values 80u 150u 250u 380u 540u
+compose window_start values 40u 70u 135u 220u 340u
+compose window_end values 50u 100u 170u 270u 420u
 compose periods values 16 8 6 4 4
 .include $ROOT/benches/windows.ctl
 .endc

@@ -20,16 +20,18 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 190u
+tran 2n 105u
 let half = v(vdd)[0] / 2
 
 * average the last 20 output periods
 let t_first = -1
 let t_last = -1
 let t_fall = -1
-meas tran t_first when v(out)=$&half rise=1 from=160u
-meas tran t_last when v(out)=$&half rise=21 from=160u
-meas tran t_fall when v(out)=$&half fall=1 from=160u
+meas tran t_first when v(out)=$&half rise=1 from=62u
+meas tran t_last when v(out)=$&half rise=21 from=62u
+if t_first > 0
+  meas tran t_fall when v(out)=$&half fall=1 from=$&t_first
+end
 if t_first < 0 or t_last < 0 or t_fall < t_first
   echo "period: out did not toggle in the window"
 else

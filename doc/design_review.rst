@@ -107,3 +107,53 @@ First review
      - The ground phase is the 10 to 25 ns one-shot with Ron Csw under 1 ns,
        and the transfer phase settles to 0.5 mV in at least 130 ns.
      - @FINDING11@
+
+Second review
+-------------
+
+The second review read the plan and the specification without simulating.
+Each case was checked against the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The oscillator stops at the upper rail of vctl, and a window opens only
+       on a rising edge of out, so an open sensor gives no valid count, count
+       keeps its reset value, overflow stays low, and a broken ladder leaves
+       st_done low for ever.
+     - high
+     - The 65535-cycle time-out starts when the counter begins to wait for the
+       opening edge. On expiry it reports 65535 with overflow and valid, and
+       the self-test goes on to st_done with st_pass low.
+     - The vco bench reads fmin_khz = 0 (stopped) at vctl = vdd - 0.25 V at
+       tt, slow_cold and fast_hot (schematic, signoff sim), so the case holds.
+       lp_counter is not built yet. The rule is in its pending row, and the
+       logic bench case with out held static is not written yet.
+   * - 2
+     - No planned run holds the extracted core to the 0.5 % linearity
+       requirement, because the locked linearity row sits in a configuration
+       of kind models that judges schematics.
+     - high
+     - A configuration of kind analog for the drawn core runs the
+       whole-converter linearity bench on the extracted core at all three
+       corners, held to 0.5 %.
+     - Not built yet, because the core has no layout. It is listed in the
+       pending list.
+   * - 3
+     - The counter cannot see the array switch. A window that opens just
+       after a step from 100 kOhm to 1 MOhm is cut short by the slewing loop
+       and reads about 14900 instead of 16000 with valid pulsed.
+     - medium
+     - en must be pulsed low at every column change, so that the 16384-cycle
+       wait applies. The rule is stated under Operation in the README.
+     - The settling bench shows the loop reaching 0.1 % of the 1 MOhm period
+       after the step (schematic, signoff sim at tt). The logic bench case
+       with en pulses at column changes is not written yet, because
+       lp_counter is not built, and it is listed with the counter.

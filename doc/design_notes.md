@@ -34,6 +34,18 @@ Currents read through ideal sources alternated in sign from one time point to th
 
 The T-switch middle nodes were first held at vcm. At fast_hot each off outer half then dumped about 12 uA into the divider tap, 62 uA for four off paths, which a 200 kOhm tap cannot take. The middle nodes are held at vss, so that leakage costs only supply current. The inner nfet then leaked about 130 pA in all into sum and was cut to W 0.42, L 1. Four fingers a half gave 129 ohm with a 47 ohm change at slow_cold, and five fingers meet the budget.
 
+### Toggle flipped back at the end of the ground phase
+
+In the converter, out now and then rose with the ground phase and fell again when it ended, so a window held an extra edge and read 2 to 6 % short (linearity reached 12 % of reading at tt in the first runs). The toggle was a master-slave pair of transmission-gate latches clocked by the two phases. Feeding the slave from its own inverter, so that the slave node no longer loaded the master's feedback, made the flips rarer but did not stop them. The node traces showed the slave node jump from 0 to 1.5 V within one time step while both of its inputs sat at 0 V, at the moment its feedback gate closed. A tighter reltol (1e-4) removed the flips from one 100 us run at 200 kOhm but not from the 300 kOhm period run. The toggle is now a static edge-triggered D flip-flop of six NAND gates on the rising ground phase, cleared by en, in which every node is driven by a gate at all times. reltol 1e-4 stays on for every bench, because the phase timing was not repeatable at the default.
+
+### Toggle clocked by overlapping gates
+
+The first toggle double-stepped on a slow clock edge, because its master and slave transmission gates were both open for a moment. The master is now clocked by the transfer phase and the slave by the ground phase, which never overlap.
+
+### Oscillator details
+
+A node named gnd is node 0 in ngspice, so the ground-phase gate first drove ground. The Schmitt trigger first switched at 1.23 V, which cost headroom for the current source, and a weaker feedback device brought it to about 0.85 V. The transfer phase was under 130 ns at slow_cold with 5 to 7 ns gaps and a 17.5 ns ground pulse, and stronger gap mirrors with a smaller one-shot capacitor restored it. The transfer gate left 0.55 mV at slow_cold with a 2 um lvt PMOS and 0.19 mV with 4 um. The one-shot spread from 10.3 to 17.6 ns over the MIM corners, and an nfet gate capacitor brings it to 12.4 to 15.0 ns. With en low the latch and pulse nodes were undefined at the operating point, because the bias is off, and en_b now sets both.
+
 ## Open problems
 
 The off leakage of the lvt outer halves at fast_hot is about 0.5 uA a path even at L 1, and 26 to 33 uA at L 0.35 drawn from a far end at vdd. During the self-test the taps that are not selected would therefore pull current from the ladder, which is estimated by hand and not simulated yet. A regular-threshold switch at the top of each idle path is one way out.
