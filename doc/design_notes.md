@@ -36,7 +36,7 @@ The T-switch middle nodes were first held at vcm. At fast_hot each off outer hal
 
 ### Toggle flipped back at the end of the ground phase
 
-In the converter, out now and then rose with the ground phase and fell again when it ended, so a window held an extra edge and read 2 to 6 % short (linearity reached 12 % of reading at tt in the first runs). The toggle was a master-slave pair of transmission-gate latches clocked by the two phases. Feeding the slave from its own inverter, so that the slave node no longer loaded the master's feedback, made the flips rarer but did not stop them. The node traces showed the slave node jump from 0 to 1.5 V within one time step while both of its inputs sat at 0 V, at the moment its feedback gate closed. A tighter reltol (1e-4) removed the flips from one 100 us run at 200 kOhm but not from the 300 kOhm period run. The toggle is now a static edge-triggered D flip-flop of six NAND gates on the rising ground phase, cleared by en, in which every node is driven by a gate at all times. reltol 1e-4 stays on for every bench, because the phase timing was not repeatable at the default.
+In the converter, out now and then rose with the ground phase and fell again when it ended, so a window held an extra edge and read 2 to 6 % short (linearity reached 12 % of reading at tt in the first runs). The toggle was a master-slave pair of transmission-gate latches clocked by the two phases. Feeding the slave from its own inverter, so that the slave node no longer loaded the master's feedback, made the flips rarer but did not stop them. The node traces showed the slave node jump from 0 to 1.5 V within one time step while both of its inputs sat at 0 V, at the moment its feedback gate closed. A tighter reltol (1e-4) removed the flips from one 100 us run at 200 kOhm but not from the 300 kOhm period run. An edge-triggered D flip-flop of six NAND gates on the rising ground phase was tried next and failed the other way. Its gate t2 rose as soon as the slow falling edge of gph passed the PMOS threshold, while the NMOS of t3 still conducted, so t3 dipped and the output toggled on the falling edge as well. A buffered clock did not remove the race. The toggle is now a pair of static gated latches of NAND gates, the master open during the transfer phase and the slave during the ground phase. The phases never overlap, so there is no edge race, and every node is driven at all times. A 80 us run at 300 kOhm and tt gave 46 output periods from 1.5097 to 1.5222 us with no short one. reltol 1e-4 stays on for every bench, because the phase timing was not repeatable at the default.
 
 ### Toggle clocked by overlapping gates
 
