@@ -28,7 +28,7 @@ First review
      - high
      - pfet_01v8_lvt mirror and second stage. The stability bench prints the
        first-stage node voltages.
-     - @FINDING1@
+     - Stability bench at every corner, with the first-stage node voltages printed. At slow_cold (the CI run of commit d2238eb, schematic) the tail sits at 0.43 V and d1 at 0.92 V with 74.5 degrees of phase margin.
    * - 2
      - An integrator offset moves the period by 4.5 Vos / VDD. A 3-sigma
        mismatch offset of 2 to 4 mV costs 0.1 to 0.2 % of the supply row,
@@ -45,7 +45,7 @@ First review
      - high
      - pfet_01v8_lvt gates, R_mux under 150 ohm at slow_cold with under 50 ohm
        of change, array switch W 40 um.
-     - @FINDING3@
+     - Project rows on the mux bench: 103 ohm at slow_cold and 38 ohm of change across the supply (the CI run of commit d2238eb, schematic). The supply row reads 0.023 % at tt and 0.029 % at slow_cold, and 2.50 % at fast_hot, which is open (see the design notes).
    * - 4
      - A counter of 70 flip-flops clocked at 50 MHz draws about 100 uA, so the
        IP would draw about 165 uA against 90 uA, and an analog-only bench
@@ -61,21 +61,21 @@ First review
      - high
      - VCO below 60 kHz or stopped at the upper rail of vctl at every corner.
        Every window ends at 65535 cycles.
-     - @FINDING5@
+     - Project row vco_floor: the oscillator stops at vctl = vdd - 0.25 V at every corner (the CI run of commit d2238eb, schematic). The counter's time-out is not built yet.
    * - 6
      - A deck with N converters steps all of them at the finest edge of any,
        so linearity_wide with six copies costs 11 to 24 CPU minutes.
      - high
      - One converter a deck. Sensors are columns selected in turn, and the
        supply bench moves its supply.
-     - @FINDING6@
+     - Each deck holds one converter. The whole sign-off run in CI, ladder samples included, is timed in the design notes.
    * - 7
      - After each packet the summing node dips, so the recovery term enters
        R0 with a negative sign. With the wrong sign the model misses the
        transistors by 0.54 % at typical.
      - high
      - R0 = R_mux + R_array - 1 / (2 pi GBW Ci), and the model takes R_array.
-     - @FINDING7@
+     - The linearity bench prints the best-fit intercept: +836 ohm at tt and +1052 ohm at slow_cold (the CI run of commit d2238eb, schematic), so the measured R0 is positive and the recovery term does not cancel R_mux here. The model that takes R0 is not built yet.
    * - 8
      - The counter's only reset was en through two flip-flops, so with en tied
        high at power-up sel can come up as 00011 and join the pad to a tap.
@@ -91,14 +91,14 @@ First review
      - medium
      - Load budgeted as 4.6 pF, nulling resistor, GBW 4 MHz with Ci = 40 pF,
        and the bench carries the full summing-node capacitance.
-     - @FINDING9@
+     - Stability bench with the real mux, ladder, pad, sensor column, Csw and VCO on the summing node and vctl: 69.2, 74.5 and 63.5 degrees at tt, slow_cold and fast_hot (the CI run of commit d2238eb, schematic).
    * - 10
      - At fast_hot the 100 kOhm tap is 89 kOhm and Csw is 12 % low, so a VCO
        that tops out at 5 MHz clamps the tap and the first ladder ratio reads
        1.96.
      - medium
      - VCO above 6.5 MHz at the lower rail at every corner.
-     - @FINDING10@
+     - Project row vco_top: 23.4, 10.1 and 33.9 MHz at vctl = 0.25 V at tt, slow_cold and fast_hot (the CI run of commit d2238eb, schematic). The 100 kOhm tap at fast_hot is not a row yet and is listed.
    * - 11
      - "0.1 mV in 200 ns" does not bound the transfer error, because the
        whole cycle at 100 kOhm and fast_hot is about 200 ns, and a phase that
@@ -106,7 +106,7 @@ First review
      - medium
      - The ground phase is the 10 to 25 ns one-shot with Ron Csw under 1 ns,
        and the transfer phase settles to 0.5 mV in at least 130 ns.
-     - @FINDING11@
+     - Project rows ground_phase, transfer_phase and transfer_settling: 13.7 to 14.6 ns of ground phase, at least 132.1 ns of transfer and at most 0.19 mV left at 6.5 MHz over the three corners (the CI run of commit d2238eb, schematic). Linearity reads 0.29 % at tt and 0.47 % at slow_cold, and 16.9 % at fast_hot, which is open.
 
 Second review
 -------------

@@ -35,7 +35,35 @@ The project needs these tools on PATH. Python packages are installed by `make` w
 
 Every figure below comes from the schematic, simulated with estimated wire loads and junction areas, in the run named in the last column. The drawn core is not built yet, so no figure comes from an extracted layout, and the model is not built yet either. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis.
 
-@RESULTS@
+The run is the `signoff run` of CI in a clean clone of commit d2238eb (2026-12-23, `.ci/run`). Rows in bold are not met and stand in signoff/pending.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Period at 300 kOhm against 1.5 us (period_typical, tt only) | at most 2 % | 0.71 % (1.5106 us) | | |
+| Period at 300 kOhm against 1.5 us (period_corners) | at most 15 % | 0.71 % | 13.0 % | 8.7 % |
+| Output swing | at least 90 % | 100 % | 100 % | 100 % |
+| **Linearity, 100 k to 1 MOhm** | at most 0.5 % of reading | 0.29 % | 0.47 % | **16.9 %** |
+| Best-fit intercept (measured R0) | | +836 ohm | +1052 ohm | +57.8 kOhm |
+| **Ladder ratio, 10 mismatch samples** | 2.00 within 1.5 % (3 sigma) | **0.22 to 0.29 % in eight samples, 6.4 and 6.7 % in two** | | |
+| Noise over 64 periods at 300 kOhm (.noise estimate) | at most 0.02 % rms | 0.0019 % | 0.0020 % | |
+| Settling, 100 kOhm to 1 MOhm, to 0.1 % | at most 200 us | 26 us | 30 us | 159 us |
+| **Period change from 1.62 to 1.98 V** | at most 0.2 % | 0.023 % | 0.029 % | **2.50 %** |
+| Integrator phase margin, real load | at least 60 deg | 69.2 deg | 74.5 deg | 63.5 deg |
+| Bias start-up | at most 20 us | 0.11 us | 0.25 us | 0.10 us |
+| Bias reference current | at least 0.5 uA | 0.97 uA | 0.72 uA | 1.37 uA |
+| Supply current at 100 kOhm, analog part only | at most 90 uA | 34.4 uA | | |
+| Mux on-resistance (project row) | at most 150 ohm | 87 ohm | 103 ohm | 80 ohm |
+| Mux resistance change over the supply (project row) | at most 50 ohm | 27 ohm | 38 ohm | 20 ohm |
+| Mux off leakage into sum (project row) | at most 20 pA | 0.07 pA | 0.001 pA | 9.8 pA |
+| Oscillator at vctl = 0.25 V (project row) | at least 6.5 MHz | 23.4 MHz | 10.1 MHz | 33.9 MHz |
+| Oscillator at vctl = vdd - 0.25 V (project row) | at most 60 kHz | stopped | stopped | stopped |
+| Loop alpha near 1 MOhm (project row) | 0.3 to 1.0 | 0.62 | 0.64 | 0.61 |
+| Ground phase (project row) | 10 to 25 ns | 13.8 ns | 13.7 ns | 14.6 ns |
+| Non-overlap gap (project row) | at least 2 ns | 3.16 ns | 3.22 ns | 3.39 ns |
+| Transfer phase at 6.5 MHz (project row) | at least 130 ns | 133.4 ns | 132.8 ns | 132.1 ns |
+| Transfer settling at 6.5 MHz (project row) | at most 0.5 mV | 0.098 mV | 0.187 mV | 0.068 mV |
+
+The supply current row stays open until the counter's synthesized netlist runs in its bench. The model, the counter's bench, reset test and flow rows are open because those parts are not built yet. The stretch row (linearity to 3 MOhm at tt) is printed by the same run and gates nothing.
 
 ## Ports
 

@@ -2,6 +2,25 @@
 
 Each design failure met while building the converter is kept here with its cause and fix. Figures come from the schematic, run with `signoff sim signoff/lapperiod.toml BENCH --corner CORNER` unless a note says otherwise.
 
+## Operating point at typical
+
+The loop starts from en and settles at tt in about 10 us at 300 kOhm. The figures below come from the schematic. The in-loop ones are from a 60 us converter run at 300 kOhm (`signoff sim` with a scratch deck that saved vctl, sum and vcm), the others from the block benches of the CI run of commit d2238eb.
+
+| Quantity | 100 kOhm | 300 kOhm | 1 MOhm |
+|---|---|---|---|
+| Output period, converter | 0.5081 us (linearity) | 1.5106 us (period) | 5.0284 us (linearity) |
+| vcm and sum, converter | | 1.200 V and 1.202 V | |
+| vctl | 0.65 V (vco bench, 4 MHz) | 0.75 V (converter) | 0.83 V (vco bench, 400 kHz) |
+| d ln f / d vctl (vco bench) | 9.1 per V | | 16.6 per V |
+| alpha = 37.5 mV x d ln f / d vctl | 0.34 | | 0.62 |
+| Supply current, converter with sensor (isupply) | 34.4 uA | | |
+
+The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias in all (startup bench), 18 uA for the integrator (stability bench), 4.0 uA for lp_vco with lp_sc at 4 MHz (vco bench), 2 uA for the divider, and 6 uA through the sensor at 100 kOhm. alpha at 100 kOhm is about twice the plan's 0.15, which is still well inside the stable range.
+
+## Run times
+
+The whole `signoff run` in CI (clean clone of commit d2238eb, 8 cores) is timed by scripts/signoff_all.sh, which prints the seconds of each configuration. The CPU time of each bench at tt, from `signoff sim` runs with reltol 1e-4 on this machine, was about 195 s for period, 80 s for vco, 5 s for stability, 3 s for noise, 4 s for startup and 2 s for mux. The other converter benches scale with their simulated time (period simulates 105 us), and the ladder bench runs ten mismatch samples at tt.
+
 ## Design failures
 
 ### Divider tap at a third of the supply
@@ -47,6 +66,10 @@ The first toggle double-stepped on a slow clock edge, because its master and sla
 A node named gnd is node 0 in ngspice, so the ground-phase gate first drove ground. The Schmitt trigger first switched at 1.23 V, which cost headroom for the current source, and a weaker feedback device brought it to about 0.85 V. The transfer phase was under 130 ns at slow_cold with 5 to 7 ns gaps and a 17.5 ns ground pulse, and stronger gap mirrors with a smaller one-shot capacitor restored it. The transfer gate left 0.55 mV at slow_cold with a 2 um lvt PMOS and 0.19 mV with 4 um. The one-shot spread from 10.3 to 17.6 ns over the MIM corners, and an nfet gate capacitor brings it to 12.4 to 15.0 ns. With en low the latch and pulse nodes were undefined at the operating point, because the bias is off, and en_b now sets both.
 
 ## Open problems
+
+Two of the ten tt mismatch samples of the ladder bench read 6.4 and 6.7 %, because out gave one extra edge in the 100 kOhm window (4 MHz). The other samples read 0.22 to 0.29 %. The cause is not isolated yet. A double firing of the oscillator at its highest operating frequency is the first suspect, since the toggle latches cannot step twice on one ground phase.
+
+At fast_hot the converter runs short by a share that grows with resistance, 4.7 % at 200 kOhm to 24 % at 1 MOhm, so linearity reads 16.9 % of reading and the supply row 2.50 % there. That is the signature of an extra current of about 0.2 uA into the pad or the summing node. The off array switches of the idle columns (pfet_01v8, W 40 um, at 85 C) and the lvt mux paths are the suspects, and neither has been measured alone yet.
 
 The off leakage of the lvt outer halves at fast_hot is about 0.5 uA a path even at L 1, and 26 to 33 uA at L 0.35 drawn from a far end at vdd. During the self-test the taps that are not selected would therefore pull current from the ladder, which is estimated by hand and not simulated yet. A regular-threshold switch at the top of each idle path is one way out.
 
