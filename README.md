@@ -40,11 +40,12 @@ The run is the `signoff run` of CI in a clean clone of commit d2238eb (2026-12-2
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | Period at 300 kOhm against 1.5 us (period_typical, tt only) | at most 2 % | 0.71 % (1.5106 us) | | |
+| Linearity to 3 MOhm (stretch, tt only) | at most 0.5 % of reading | 0.25 % | | |
 | Period at 300 kOhm against 1.5 us (period_corners) | at most 15 % | 0.71 % | 13.0 % | 8.7 % |
 | Output swing | at least 90 % | 100 % | 100 % | 100 % |
 | **Linearity, 100 k to 1 MOhm** | at most 0.5 % of reading | 0.29 % | 0.47 % | **16.9 %** |
 | Best-fit intercept (measured R0) | | +836 ohm | +1052 ohm | +57.8 kOhm |
-| **Ladder ratio, 10 mismatch samples** | 2.00 within 1.5 % (3 sigma) | **0.22 to 0.29 % in eight samples, 6.4 and 6.7 % in two** | | |
+| **Ladder ratio, 10 mismatch samples** | 2.00 within 1.5 % (3 sigma) | **9.50 % at 3 sigma (eight samples 0.22 to 0.29 %, two 6.4 and 6.7 %)** | | |
 | Noise over 64 periods at 300 kOhm (.noise estimate) | at most 0.02 % rms | 0.0019 % | 0.0020 % | |
 | Settling, 100 kOhm to 1 MOhm, to 0.1 % | at most 200 us | 26 us | 30 us | 159 us |
 | **Period change from 1.62 to 1.98 V** | at most 0.2 % | 0.023 % | 0.029 % | **2.50 %** |
@@ -63,7 +64,7 @@ The run is the `signoff run` of CI in a clean clone of commit d2238eb (2026-12-2
 | Transfer phase at 6.5 MHz (project row) | at least 130 ns | 133.4 ns | 132.8 ns | 132.1 ns |
 | Transfer settling at 6.5 MHz (project row) | at most 0.5 mV | 0.098 mV | 0.187 mV | 0.068 mV |
 
-The supply current row stays open until the counter's synthesized netlist runs in its bench. The model, the counter's bench, reset test and flow rows are open because those parts are not built yet. The stretch row (linearity to 3 MOhm at tt) is printed by the same run and gates nothing.
+The supply current row stays open until the counter's synthesized netlist runs in its bench. The model, the counter's bench, reset test and flow rows are open because those parts are not built yet. The stretch row gates nothing.
 
 ## Ports
 

@@ -19,7 +19,7 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-The whole `signoff run` in CI (clean clone of commit d2238eb, 8 cores) is timed by scripts/signoff_all.sh, which prints the seconds of each configuration. The CPU time of each bench at tt, from `signoff sim` runs with reltol 1e-4 on this machine, was about 195 s for period, 80 s for vco, 5 s for stability, 3 s for noise, 4 s for startup and 2 s for mux. The other converter benches scale with their simulated time (period simulates 105 us), and the ladder bench runs ten mismatch samples at tt.
+The whole `signoff run` in CI (clean clone of commit d2238eb, 8 cores, empty HOME) took 1803 s of wall time and 184 CPU minutes, and `.ci/run` took 30 min 3 s in all. That run stopped after sign-off, because linearity and supply at fast_hot were not yet on the pending list, so pytest did not run in it; the tests pass on their own (`make pytest`, 32 passed). The CPU time of each bench at tt, from `signoff sim` runs with reltol 1e-4 on this machine, was about 195 s for period, 80 s for vco, 5 s for stability, 3 s for noise, 4 s for startup and 2 s for mux. The other converter benches scale with their simulated time (period simulates 105 us), and the ladder bench runs ten mismatch samples at tt.
 
 ## Design failures
 
