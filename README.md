@@ -82,7 +82,7 @@ The counter ports of the plan (clk_ref, test_en, count, valid, tap, overflow, st
 
 Hold en low until vdd is valid. When en rises, the bias starts, the integrator starts from vcm, and the loop settles in about 10 us at 300 kOhm. The period then follows the selected sensor.
 
-Pulse en low at every change of the array column. The counter waits 16384 reference cycles after en rises, so a window is never counted while the loop is still slewing to the new sensor. Without that pulse, a window that opens just after a step from 100 kOhm to 1 MOhm reads about 7 % low.
+Pulse en low at every change of the array column. The counter waits 16384 reference cycles after en rises, so a window is never counted while the loop is still slewing to the new sensor. Without that pulse, a window that opens just after a step from 100 kOhm to 1 MOhm is estimated to read about 7 % low, because the loop is still slewing toward the new sensor.
 
 An open sensor or a pad shorted to vss drives vctl to its upper rail, where the oscillator stops. The counter, once built, must then report full scale with overflow set from a time-out that starts while it waits for the opening edge, because a stopped oscillator gives no edge at all.
 
