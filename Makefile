@@ -3,23 +3,29 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup demo signoff pytest test clean
+.PHONY: all setup layout demo signoff pytest test sweep clean
 
 all: test
 
 setup:
 	@scripts/setup.sh
 
-demo: setup
+layout: setup
+	@$(PYTHON) layout/core.py build/gds
+
+demo: setup layout
 	@signoff sim signoff/lapperiod.toml period --corner tt
 
-signoff: setup
+signoff: setup layout
 	@scripts/signoff_all.sh $(CONFIGS)
 
 pytest: setup
 	@$(PYTHON) -m pytest -q tests
 
 test: signoff pytest
+
+sweep: setup layout
+	@scripts/sweep.sh
 
 clean:
 	rm -rf build

@@ -11,7 +11,9 @@ xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=100 perim=40
 
 * one column, array switch in series with the sensor and its 2 pF
 .subckt lp_column vdd pad sel_b rsens=300k
-xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Array switch of L 0.5 um for pA when idle, two fingers of 60 um for about 100 ohm
+* at slow_cold, around one shared drain with both sources on the well outside.
+xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=2 ad=34.8 as=34.8 pd=121.16 ps=241.16
 rsens top pad {rsens}
 csens top pad 2p
 .ends lp_column

@@ -18,14 +18,21 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 1n 90u
-let half = v(vdd)[0] / 2
+tran 1n 54u
 
-* average over 40 whole output periods, sensor included
+* count 40 whole output periods
+compose window_key values 100e3
+compose window_start values 30u
+compose window_end values 54u
+compose periods values 40
+.include $ROOT/benches/windows.ctl
+
+* average over those periods, sensor included
 let t_first = -1
 let t_last = -1
-meas tran t_first when v(out)=$&half rise=1 from=65u
-meas tran t_last when v(out)=$&half rise=41 from=65u
+let from = window_start[0]
+meas tran t_first when v(out)=$&half rise=1 from=$&from
+meas tran t_last when v(out)=$&half rise=41 from=$&from
 if t_first < 0 or t_last < 0
   echo "isupply: out did not toggle in the window"
 else

@@ -33,7 +33,7 @@ set num_threads=1
 tran 2n 185u
 
 * count periods at the end of each window
-compose resistance values 100e3 200e3 400e3 800e3
+compose window_key values 100e3 200e3 400e3 800e3
 compose window_start values 36u 68u 108u 158u
 compose window_end values 45u 80u 130u 185u
 compose periods values 8 8 6 4

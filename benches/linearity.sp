@@ -35,7 +35,7 @@ set num_threads=1
 tran 2n 240u
 
 * count periods at the end of each window
-compose resistance values 100e3 200e3 500e3 1e6
+compose window_key values 100e3 200e3 500e3 1e6
 compose window_start values 40u 78u 130u 200u
 compose window_end values 55u 100u 160u 240u
 compose periods values 16 16 8 5

@@ -38,7 +38,7 @@ set num_threads=1
 tran 2n 420u
 
 * count periods at the end of each window
-compose resistance values 100e3 300e3 1e6 2e6 3e6
+compose window_key values 100e3 300e3 1e6 2e6 3e6
 compose window_start values 40u 70u 135u 220u 340u
 compose window_end values 50u 100u 170u 270u 420u
 compose periods values 16 8 6 4 4

@@ -25,8 +25,8 @@ xcol vsens sens col_b lp_column rsens=300k
 * converter blocks with the top level's wire loads, the VCO held in reset as load
 xbias    vdd 0 en ib_int ib_vco lp_bias
 xdivider vdd 0 vcm_div lp_divider
-xladder  vdd 0 t1 t2 t3 t4 lp_ladder
-xmux     vdd 0 vcm_div sens t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
+xladder  0 lb t1 t2 t3 t4 lp_ladder
+xmux     vdd 0 sens lb t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
 xint     vdd 0 en vcm sum vctl ib_int lp_integrator
 xsc      vdd 0 sum phg phg_b pht pht_b lp_sc
 cw_sum   sum  0 100f

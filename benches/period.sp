@@ -20,22 +20,31 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 105u
-let half = v(vdd)[0] / 2
+tran 2n 72u
 
-* average the last 20 output periods
+* count the last 20 output periods
+compose window_key values 300e3
+compose window_start values 32u
+compose window_end values 72u
+compose periods values 20
+.include $ROOT/benches/windows.ctl
+
+* mean period and gain
 let t_first = -1
 let t_last = -1
 let t_fall = -1
-meas tran t_first when v(out)=$&half rise=1 from=62u
-meas tran t_last when v(out)=$&half rise=21 from=62u
+let from = window_start[0]
+let count = periods[0]
+let stop = count + 1
+meas tran t_first when v(out)=$&half rise=1 from=$&from
+meas tran t_last when v(out)=$&half rise=$&stop from=$&from
 if t_first > 0
   meas tran t_fall when v(out)=$&half fall=1 from=$&t_first
 end
 if t_first < 0 or t_last < 0 or t_fall < t_first
   echo "period: out did not toggle in the window"
 else
-  let period_us = (t_last - t_first) / 20 * 1e6
+  let period_us = (t_last - t_first) / count * 1e6
   let gain_error_pct = abs(period_us / 1.5 - 1) * 100
 
   * settled levels in the middle of one high and one low half

@@ -2,8 +2,8 @@ lapperiod settling from 100 kOhm to 1 MOhm
 .include $ROOT/cells/lapperiod.spice
 .include $ROOT/benches/fixture.spice
 
-* step at 40 us, break-before-make
-.param tstep=40u
+* step at 30 us, break-before-make
+.param tstep=30u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -26,15 +26,15 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 220u
+tran 2n 150u
 let half = v(vdd)[0] / 2
 
-* write every rising edge of out from 30 us on
+* write every rising edge of out from 20 us on
 let edge = 1
 let previous = 0
 let t_edge = -1
 while edge < 400
-  meas tran t_edge when v(out)=$&half rise=$&edge from=30u
+  meas tran t_edge when v(out)=$&half rise=$&edge from=20u
   if t_edge <= previous
     break
   end

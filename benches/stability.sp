@@ -7,6 +7,8 @@ ven en_drive 0 dc {vdd} pulse(0 {vdd} 1u 2n 2n 1 2)
 ren en_drive en 500
 
 * add bias, divider and the VCO's bias input
+.include $ROOT/cells/lp_bias.spice
+.include $ROOT/cells/lp_vco.spice
 xbias vdd vss en ib_bias ib_vco lp_bias
 vbias_sense ib_bias ib_int 0
 xdivider vdd vss vcm lp_divider
@@ -28,8 +30,8 @@ xdut vdd_dut vss en vcm sum vctl ib_int lp_integrator
 ccolumn vsens vss 1
 rcolumn vsens sum 1g
 xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
-xladder vdd vss t1 t2 t3 t4 lp_ladder
-xmux vdd vss vcm sens t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
+xladder vss lb t1 t2 t3 t4 lp_ladder
+xmux vdd vss sens lb t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
 xpad sens vdd vss lp_pad
 rcol col_b vss 500
 xcol vsens sens col_b lp_column rsens=300k

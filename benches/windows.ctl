@@ -1,30 +1,42 @@
-* mean output period at the end of each window
-* Needs the vectors resistance, window_start, window_end and periods, and
-* writes one line of resistance and period to periods.dat for each window.
+* rising edges of out in each counting window
+* Needs the vectors window_key (resistance, tap or supply), window_start, window_end and periods, and
+* writes the key and time of every counted edge to edges.dat.
 let half = v(vdd)[0] / 2
-let windows = length(resistance)
+let windows = length(window_key)
 let window = 0
+
+* pad a single window to two entries, because a scalar can't be indexed
+if windows = 1
+  compose window_key values $&window_key $&window_key
+  compose window_start values $&window_start $&window_start
+  compose window_end values $&window_end $&window_end
+  compose periods values $&periods $&periods
+end
 let failed = 0
 while window < windows
-  let t_first = -1
-  let t_last = -1
   let from = window_start[window]
-  let count = periods[window]
-  let stop = count + 1
-  meas tran t_first when v(out)=$&half rise=1 from=$&from
-  meas tran t_last when v(out)=$&half rise=$&stop from=$&from
-  if t_first < 0 or t_last < 0 or t_last > window_end[window]
-    echo "windows: too few periods in window $&window"
-    let failed = 1
-  else
-    let period = (t_last - t_first) / count
-    let rvalue = resistance[window]
-    echo "$&rvalue $&period" >> periods.dat
+  let edges = periods[window] + 1
+  let key = window_key[window]
+  let previous = from
+  let edge = 1
+
+  * reset before each measure, because a failed one keeps its old value
+  while edge <= edges
+    let t_edge = -1
+    meas tran t_edge when v(out)=$&half rise=$&edge from=$&from
+    if t_edge <= previous or t_edge > window_end[window]
+      echo "windows: edge $&edge of window $&window missing"
+      let failed = 1
+      break
+    end
+    echo "$&key $&t_edge" >> edges.dat
+    let previous = t_edge
+    let edge = edge + 1
   end
   let window = window + 1
 end
 
 * spoil the table, so an incomplete record fails
 if failed > 0
-  echo "incomplete record" >> periods.dat
+  echo "incomplete record" >> edges.dat
 end

@@ -1,13 +1,14 @@
 * lp_ladder
-* Sixteen equal 50 kOhm units from vdd. Taps after 2, 4, 8 and 16 units give
-* 100, 200, 400 and 800 kOhm. Only the selected tap carries current, so the
-* units below it hang idle. l = 215.9 um gives 50.0 kOhm at typical, heads
+* Sixteen equal 50 kOhm units in one string from lb. Current enters at the
+* selected tap from its tap switch and leaves at lb, so the taps after 2, 4,
+* 8 and 16 units give 100, 200, 400 and 800 kOhm, and the units above the
+* selected tap hang idle. l = 215.9 um gives 50.0 kOhm at typical, heads
 * included (230.3 ohm/um plus 279 ohm of heads, from the kit model).
 
-.subckt lp_ladder vdd vss t1 t2 t3 t4
+.subckt lp_ladder vss lb t1 t2 t3 t4
 
 * 100 kOhm tap
-xr1  vdd  n1   vss sky130_fd_pr__res_high_po w=1.41 l=215.9
+xr1  lb   n1   vss sky130_fd_pr__res_high_po w=1.41 l=215.9
 xr2  n1   t1   vss sky130_fd_pr__res_high_po w=1.41 l=215.9
 
 * 200 kOhm tap

@@ -38,6 +38,58 @@ def read_table(path, columns):
     return rows
 
 
+# counting windows
+
+def read_windows(path):
+    """rising-edge times grouped by window key (resistance or window number)"""
+    windows = {}
+    for key, time in read_table(path, 2):
+        windows.setdefault(key, []).append(time)
+    return {key: sorted(times) for key, times in windows.items()}
+
+
+def window_period(times):
+    """mean period of a window and the largest single-period deviation from it, in %"""
+    if len(times) < 3:
+        raise MeasureError("a window needs at least three edges")
+    periods = [b - a for a, b in zip(times, times[1:])]
+    if min(periods) <= 0:
+        raise MeasureError("repeated edge")
+    mean = (times[-1] - times[0]) / len(periods)
+    deviation = max(abs(period / mean - 1) for period in periods) * 100
+    return mean, deviation
+
+
+def window_table(path):
+    keys, means, deviations = [], [], []
+    for key, times in sorted(read_windows(path).items()):
+        mean, deviation = window_period(times)
+        keys.append(key)
+        means.append(mean)
+        deviations.append(deviation)
+    return keys, means, max(deviations)
+
+
+def windows(path):
+    _, means, deviation = window_table(path)
+    figures = {f"period{index + 1}_us": mean * 1e6 for index, mean in enumerate(means)}
+    figures["period_dev_pct"] = deviation
+    return figures
+
+
+def supply(path):
+    """period change between the windows at the lowest and the highest supply"""
+    supplies, means, deviation = window_table(path)
+    if len(supplies) != 2 or supplies[0] <= 0:
+        raise MeasureError("the supply bench needs one window at each of two supplies")
+    return {
+        "period_lo_us": means[0] * 1e6,
+        "period_hi_us": means[1] * 1e6,
+        "period_change_pct": abs(means[1] / means[0] - 1) * 100,
+        "period_dev_pct": deviation,
+    }
+
+
 # best-fit line
 
 def fit_line(resistances, periods):
@@ -58,9 +110,7 @@ def fit_line(resistances, periods):
 
 
 def linearity(path):
-    rows = read_table(path, 2)
-    resistances = [row[0] for row in rows]
-    periods = [row[1] for row in rows]
+    resistances, periods, deviation = window_table(path)
     slope, intercept, error = fit_line(resistances, periods)
     if slope <= 0:
         raise MeasureError("period falls with resistance")
@@ -68,6 +118,7 @@ def linearity(path):
         "error_pct": error,
         "slope_ps_per_ohm": slope * 1e12,
         "intercept_ohm": intercept / slope,
+        "period_dev_pct": deviation,
     }
 
 
@@ -86,36 +137,44 @@ def ratio_error(resistances, periods):
 
 
 def ladder(path):
-    rows = read_table(path, 2)
-    return {"ratio_error_pct": ratio_error([row[0] for row in rows], [row[1] for row in rows])}
+    taps, periods, deviation = window_table(path)
+    return {"ratio_error_pct": ratio_error(taps, periods), "period_dev_pct": deviation}
 
 
 # settling after a step
 
-def settling_time(edges, step, tolerance, final_count=4):
+def settling_time(edges, step, tolerance, final_count=10):
+    """time from the step until every period stays within tolerance of the final one
+
+    The final period is the mean of the last final_count periods, and the record
+    must hold at least final_count periods after the settled point.
+    """
     edges = sorted(edges)
     periods = [(edges[index], edges[index + 1] - edges[index]) for index in range(len(edges) - 1)]
     after = [(start, period) for start, period in periods if start >= step]
-    if len(after) < final_count + 2:
+    if len(after) < final_count + 1:
         raise MeasureError("too few periods after the step")
     if min(period for _, period in after) <= 0:
-        raise MeasureError("edges out of order")
-    final = sum(period for _, period in after[-final_count:]) / final_count
+        raise MeasureError("repeated edge")
+    tail = [period for _, period in after[-final_count:]]
+    final = sum(tail) / final_count
     settled_from = None
     for start, period in after:
         if abs(period / final - 1) > tolerance:
             settled_from = None
         elif settled_from is None:
             settled_from = start
-    if settled_from is None or settled_from >= after[-final_count][0]:
-        raise MeasureError("period not settled before the record ends")
-    return settled_from - step, final
+    if settled_from is None or settled_from > after[-final_count][0]:
+        raise MeasureError(f"period not settled {final_count} periods before the record ends")
+    held = sum(1 for start, _ in after if start >= settled_from)
+    deviation = max(abs(period / final - 1) for period in tail) * 100
+    return settled_from - step, final, held, deviation
 
 
 def settling(path, step, tolerance):
     edges = [row[0] for row in read_table(path, 1)]
-    time, final = settling_time(edges, step, tolerance)
-    return {"time_us": time * 1e6, "final_us": final * 1e6}
+    time, final, held, deviation = settling_time(edges, step, tolerance)
+    return {"time_us": time * 1e6, "final_us": final * 1e6, "periods_held": held, "period_dev_pct": deviation}
 
 
 # analog noise over the counting window
@@ -153,7 +212,12 @@ def sampled_noise(csw, vcm, cycles, temperature):
     return math.sqrt(2 * BOLTZMANN * kelvin * csw * cycles) / (cycles * csw * vcm)
 
 
-def resistance_noise(path, window, vdd, csw, cycles, temperature):
+def resistance_noise(path, periods, period, vdd, csw, temperature):
+    """noise of one count of periods output periods, each of two oscillator cycles"""
+    if periods < 1 or period <= 0:
+        raise MeasureError("window needs a positive count and period")
+    window = periods * period
+    cycles = 2 * periods
     rows = read_table(path, 2)
     frequencies = [row[0] for row in rows]
     densities = [row[1] for row in rows]
@@ -164,6 +228,7 @@ def resistance_noise(path, window, vdd, csw, cycles, temperature):
         "resolution_pct": math.hypot(analog, sampled) * 100,
         "input_uv": vn * 1e6,
         "sampled_pct": sampled * 100,
+        "window_us": window * 1e6,
     }
 
 
@@ -171,11 +236,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="lapperiod bench measurements")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    line = commands.add_parser("linearity", help="best-fit line through resistance and period")
-    line.add_argument("table")
+    line = commands.add_parser("linearity", help="best-fit line through the window periods")
+    line.add_argument("table", help="resistance and rising-edge time of each window's edges")
 
     taps = commands.add_parser("ladder", help="worst ratio of adjacent tap periods")
     taps.add_argument("table")
+
+    count = commands.add_parser("windows", help="mean period and largest single-period deviation of each window")
+    count.add_argument("table")
+
+    rails = commands.add_parser("supply", help="period change between two supplies")
+    rails.add_argument("table", help="supply and rising-edge time of each window's edges")
 
     step = commands.add_parser("settling", help="settling time from rising-edge times")
     step.add_argument("edges")
@@ -184,10 +255,10 @@ def main(argv=None):
 
     noise = commands.add_parser("noise", help="resistance noise over the counting window")
     noise.add_argument("spectrum", help="frequency and input noise density in V/rtHz")
-    noise.add_argument("--window", type=float, required=True, help="counting window, s")
+    noise.add_argument("--periods", type=int, default=64, help="output periods in one count")
+    noise.add_argument("--period", type=float, required=True, help="output period at the sensor value, s")
     noise.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), required="SIGNOFF_VDD" not in os.environ)
     noise.add_argument("--csw", type=float, default=1.25e-12)
-    noise.add_argument("--cycles", type=int, default=128)
     noise.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"), required="SIGNOFF_TEMP" not in os.environ)
 
     args = parser.parse_args(argv)
@@ -196,10 +267,14 @@ def main(argv=None):
             figures = linearity(args.table)
         elif args.command == "ladder":
             figures = ladder(args.table)
+        elif args.command == "windows":
+            figures = windows(args.table)
+        elif args.command == "supply":
+            figures = supply(args.table)
         elif args.command == "settling":
             figures = settling(args.edges, args.step, args.tolerance)
         else:
-            figures = resistance_noise(args.spectrum, args.window, args.vdd, args.csw, args.cycles, args.temp)
+            figures = resistance_noise(args.spectrum, args.periods, args.period, args.vdd, args.csw, args.temp)
     except MeasureError as error:
         print(f"lapmeas: {error}", file=sys.stderr)
         return 1

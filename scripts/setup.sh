@@ -23,7 +23,9 @@ if [ "${#packages[@]}" -gt 0 ]; then
 fi
 
 # install Python packages
-if ! python3 -c "import pytest" 2>/dev/null; then
-  echo "setup: installing pytest"
-  python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore pytest
-fi
+for module in pytest klayout; do
+  if ! python3 -c "import $module" 2>/dev/null; then
+    echo "setup: installing $module"
+    python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore "$module"
+  fi
+done

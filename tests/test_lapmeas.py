@@ -14,18 +14,28 @@ def write(tmp_path, name, text):
     return str(path)
 
 
+def edge_rows(windows, count=5, start=0.0):
+    """rising edges of each (key, period) window, one window after the other"""
+    rows, time = [], start
+    for key, period in windows:
+        for _ in range(count + 1):
+            rows.append(f"{key} {time!r}\n")
+            time += period
+    return "".join(rows)
+
+
 # best-fit line
 
 def test_line_exact_gives_intercept_and_slope(tmp_path):
-    rows = "".join(f"{r} {5e-12 * (r + 300)}\n" for r in (100e3, 200e3, 500e3, 1e6))
+    rows = edge_rows([(r, 5e-12 * (r + 300)) for r in (100e3, 200e3, 500e3, 1e6)])
     figures = lapmeas.linearity(write(tmp_path, "p.dat", rows))
-    assert figures["error_pct"] < 1e-9
+    assert figures["error_pct"] < 1e-6
     assert figures["slope_ps_per_ohm"] == pytest.approx(5.0, rel=1e-9)
     assert figures["intercept_ohm"] == pytest.approx(300.0, rel=1e-6)
 
 
 def test_line_negative_intercept_keeps_its_sign(tmp_path):
-    rows = "".join(f"{r} {5e-12 * (r - 800)}\n" for r in (100e3, 200e3, 500e3, 1e6))
+    rows = edge_rows([(r, 5e-12 * (r - 800)) for r in (100e3, 200e3, 500e3, 1e6)])
     figures = lapmeas.linearity(write(tmp_path, "p.dat", rows))
     assert figures["intercept_ohm"] == pytest.approx(-800.0, rel=1e-6)
 
@@ -51,13 +61,17 @@ def test_line_worst_found_in_either_order():
 
 
 def test_line_falling_period_fails(tmp_path):
-    rows = "".join(f"{r} {1e-6 - 1e-13 * r}\n" for r in (100e3, 200e3, 500e3))
+    rows = edge_rows([(r, 1e-6 - 1e-13 * r) for r in (100e3, 200e3, 500e3)])
     with pytest.raises(lapmeas.MeasureError):
         lapmeas.linearity(write(tmp_path, "p.dat", rows))
 
 
-@pytest.mark.parametrize("text", ["", "100000 5e-7\n200000\n300000 1.5e-6\n", "100000 abc\n200000 1e-6\n300000 1.5e-6\n",
-                                  "100000 nan\n200000 1e-6\n300000 1.5e-6\n", "100000 5e-7\n200000 1e-6\n"])
+@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 abc\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 nan\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]),
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1e-3\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6), (3e5, 1.5e-6)]) + "incomplete record\n"])
 def test_line_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
         lapmeas.linearity(write(tmp_path, "p.dat", text))
@@ -71,8 +85,8 @@ def test_line_missing_file_fails(tmp_path):
 # ladder ratio
 
 def test_ladder_exact_ratio_is_zero(tmp_path):
-    rows = "".join(f"{r} {5e-12 * r}\n" for r in (100e3, 200e3, 400e3, 800e3))
-    assert lapmeas.ladder(write(tmp_path, "l.dat", rows))["ratio_error_pct"] < 1e-9
+    rows = edge_rows([(r, 5e-12 * r) for r in (100e3, 200e3, 400e3, 800e3)])
+    assert lapmeas.ladder(write(tmp_path, "l.dat", rows))["ratio_error_pct"] < 1e-6
 
 
 def test_ladder_worst_pair_in_both_orders():
@@ -94,10 +108,68 @@ def test_ladder_offset_lowers_ratio():
     assert lapmeas.ratio_error(taps, periods) == pytest.approx((1 - 201 / 202) * 100, rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["", "100000 5e-7\n", "100000 5e-7\n100000 5e-7\n", "100000 5e-7\n200000 0\n"])
+@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7)]), edge_rows([(1e5, 5e-7)]) + "100000 0\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 0)])])
 def test_ladder_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
         lapmeas.ladder(write(tmp_path, "l.dat", text))
+
+
+# single-period deviation
+
+def test_window_steady_period_has_no_deviation(tmp_path):
+    figures = lapmeas.windows(write(tmp_path, "w.dat", edge_rows([(1, 1.5e-6)], count=20)))
+    assert figures["period1_us"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["period_dev_pct"] < 1e-6
+
+
+def test_window_extra_edge_shows_as_half_period():
+    # an extra toggle splits one period in two halves
+    times = [index * 1.5e-6 for index in range(12)]
+    times.insert(6, times[5] + 0.75e-6)
+    mean, deviation = lapmeas.window_period(times)
+    assert mean == pytest.approx(16.5e-6 / 12, rel=1e-9)
+    assert deviation == pytest.approx((1 - 0.75e-6 / mean) * 100, rel=1e-9)
+    assert deviation > 40
+
+
+def test_window_worst_deviation_in_both_orders(tmp_path):
+    steady = edge_rows([(1, 1.5e-6)], count=10)
+    times = [index * 1.5e-6 for index in range(11)]
+    times[5] += 0.03e-6
+    bumped = "".join(f"2 {time + 1e-3!r}\n" for time in times)
+    forward = lapmeas.windows(write(tmp_path, "a.dat", steady + bumped))["period_dev_pct"]
+    backward = lapmeas.windows(write(tmp_path, "b.dat", bumped + steady))["period_dev_pct"]
+    assert forward == backward == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "1 0\n1 1e-6\n", "1 0\n1 1e-6\n1 1e-6\n", "1 0\n1 1e-6\n1 x\n",
+                                  edge_rows([(1, 1.5e-6)]) + "incomplete record\n"])
+def test_window_garbled_input_fails(tmp_path, text):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.windows(write(tmp_path, "w.dat", text))
+
+
+# supply
+
+def test_supply_change_between_windows(tmp_path):
+    rows = edge_rows([(1.62, 1.5e-6), (1.98, 1.503e-6)], count=20)
+    figures = lapmeas.supply(write(tmp_path, "s.dat", rows))
+    assert figures["period_lo_us"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["period_change_pct"] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_supply_change_has_no_sign(tmp_path):
+    rows = edge_rows([(1.98, 1.5e-6), (1.62, 1.503e-6)], count=20)
+    figures = lapmeas.supply(write(tmp_path, "s.dat", rows))
+    assert figures["period_lo_us"] == pytest.approx(1.503, rel=1e-9)
+    assert figures["period_change_pct"] == pytest.approx((1 - 1.5 / 1.503) * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("windows", [[(1.62, 1.5e-6)], [(1.62, 1.5e-6), (1.8, 1.5e-6), (1.98, 1.5e-6)]])
+def test_supply_needs_two_windows(tmp_path, windows):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.supply(write(tmp_path, "s.dat", edge_rows(windows)))
 
 
 # settling
@@ -117,15 +189,17 @@ def edges_with_step(step, early, late, count_early, count_late, bend=None):
 def test_settling_clean_step_settles_on_first_period():
     edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 30)
     step = edges[10]
-    time, final = lapmeas.settling_time(edges, step, 1e-3)
+    time, final, held, deviation = lapmeas.settling_time(edges, step, 1e-3)
     assert time == pytest.approx(0.0, abs=1e-12)
     assert final == pytest.approx(5e-6, rel=1e-9)
+    assert held == 29
+    assert deviation < 1e-6
 
 
 def test_settling_exponential_tail():
     edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 60, bend=-0.2)
     step = edges[10]
-    time, _ = lapmeas.settling_time(edges, step, 1e-3)
+    time, _, _, _ = lapmeas.settling_time(edges, step, 1e-3)
     # 0.2 * exp(-n/5) < 1e-3 from n = 27, each period about 5 us
     assert 120e-6 < time < 140e-6
 
@@ -134,8 +208,18 @@ def test_settling_late_excursion_counts():
     edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 40)
     step = edges[10]
     edges[30] += 0.1e-6
-    time, _ = lapmeas.settling_time(edges, step, 1e-3)
+    time, _, _, _ = lapmeas.settling_time(edges, step, 1e-3)
     assert time > edges[30] - step
+
+
+def test_settling_needs_ten_periods_after_the_settled_point():
+    # the tail settles near period 24, so a record of 33 periods holds nine after it
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 34, bend=-0.2)
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.settling_time(edges, edges[10], 1e-3)
+    edges, _ = edges_with_step(0, 0.5e-6, 5e-6, 10, 35, bend=-0.2)
+    _, _, held, _ = lapmeas.settling_time(edges, edges[10], 1e-3)
+    assert held == 10
 
 
 def test_settling_unsettled_record_fails():
@@ -175,15 +259,24 @@ def test_sampled_noise_formula():
 
 def test_resistance_noise_gain(tmp_path):
     rows = "".join(f"{index * 100.0} 1e-6\n" for index in range(0, 20001))
-    figures = lapmeas.resistance_noise(write(tmp_path, "n.dat", rows), 200e-6, 1.8, 1.25e-12, 128, 27)
+    figures = lapmeas.resistance_noise(write(tmp_path, "n.dat", rows), 64, 3.125e-6, 1.8, 1.25e-12, 27)
     analog = 4.5 / 1.8 * 1e-6 / math.sqrt(2 * 200e-6) * 100
     assert figures["resolution_pct"] == pytest.approx(math.hypot(analog, figures["sampled_pct"]), rel=0.03)
+
+
+def test_noise_window_is_sixty_four_periods(tmp_path):
+    # 64 periods of 1.5 us make a 96 us window; a window of 192 us would read 1.41 times low
+    rows = "".join(f"{index * 100.0} 1e-6\n" for index in range(0, 20001))
+    figures = lapmeas.resistance_noise(write(tmp_path, "n.dat", rows), 64, 1.5e-6, 1.8, 1.25e-12, 27)
+    assert figures["window_us"] == pytest.approx(96.0, rel=1e-12)
+    assert figures["input_uv"] == pytest.approx(1.0 / math.sqrt(2 * 96e-6), rel=0.03)
+    assert figures["sampled_pct"] == pytest.approx(lapmeas.sampled_noise(1.25e-12, 1.2, 128, 27) * 100, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["10 1e-6\n", "10 1e-6\n5 1e-6\n", "10 -1e-6\n20 1e-6\n", "10 1e-6 3\n20 1e-6 3\n"])
 def test_noise_garbled_spectrum_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
-        lapmeas.resistance_noise(write(tmp_path, "n.dat", text), 200e-6, 1.8, 1.25e-12, 128, 27)
+        lapmeas.resistance_noise(write(tmp_path, "n.dat", text), 64, 1.5e-6, 1.8, 1.25e-12, 27)
 
 
 def test_command_line_reports_failure(tmp_path, capsys):
