@@ -453,7 +453,7 @@ def draw_integrator(out):
 # mux
 def draw_mux(out):
     cell = layout.create_cell("lp_mux")
-    taps = [(50, 0.5, [f"sel{k}b"] * 2, [f"t{k}", "vdd", f"t{k}"], False) for k in range(1, 5)]
+    taps = [(50, 0.5, [f"sel{k}b"] * 2, ["vdd", f"t{k}", "vdd"], False) for k in range(1, 5)]
     logic_p = [(2, 0.15, ["sel0"], ["sel0b", "vdd"], False)]
     logic_p += [(0.42, 0.15, [f"sel{k}"], [a, b], False)
                 for k, a, b in ((1, "vdd", "nor1"), (2, "nor1", "nor2"), (3, "nor2", "nor3"), (4, "nor3", "ladb"))]
