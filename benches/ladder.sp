@@ -3,7 +3,7 @@ lapperiod ladder taps in turn
 .include $ROOT/benches/fixture.spice
 
 * tap windows, each switched break-before-make
-.param t1=45u t2=80u t3=130u
+.param t1=31u t2=64u t3=108u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -30,12 +30,12 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 185u
+tran 2n 162u
 
 * count periods at the end of each window
 compose window_key values 100e3 200e3 400e3 800e3
-compose window_start values 36u 68u 108u 158u
-compose window_end values 45u 80u 130u 185u
+compose window_start values 24u 52u 90u 138u
+compose window_end values 31u 64u 108u 162u
 compose periods values 8 8 6 4
 .include $ROOT/benches/windows.ctl
 .endc

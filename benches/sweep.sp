@@ -24,10 +24,20 @@ cout out 0 0.2p
 .control
 set num_threads=1
 
-* Record for 30 us or 12 nominal periods, whichever is longer, from 30 us after en rises
-let settled = 32e-6
+* Wait 30 us or 12 nominal periods after en rises at 2 us, whichever is longer
+* The loop settles in a number of its own periods after the start-up slew, so a
+* fixed wait leaves the first recorded periods long above about 800 kOhm.
 let nominal = 5e-12 * rsens
-let record = 12 * nominal
+let wait_time = 12 * nominal
+if wait_time < 30e-6
+  let wait_time = 30e-6
+end
+let settled = 2e-6 + wait_time
+
+* Record 30 us or 14 nominal periods, whichever is longer
+* 14 nominal periods hold at least 12 whole periods up to 7 % above nominal.
+let minimum = 12
+let record = 14 * nominal
 if record < 30e-6
   let record = 30e-6
 end
@@ -68,8 +78,10 @@ while edge <= edges
   let edge = edge + 1
 end
 
-if periods < 2
-  echo "sweep: fewer than two periods after the wait"
+* Print nothing usable on a short record
+if periods < minimum
+  echo "sweep: $&periods periods after the wait, $&minimum needed"
+  echo "short record" >> periods.dat
 else
   let mean_period_us = total / periods / 1e3
   echo "periods = $&periods"

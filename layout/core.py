@@ -380,7 +380,7 @@ def draw_sc(out):
     ], "p")
     groups = n_tracks + p_tracks
     places = risers(cell, groups, -1.5, order=("sum", "top", "vss"))
-    side = 24.85
+    side = 24.65
     cap_x, cap_y = right + 3.0, top + 2.0
     mim(cell, cap_x, cap_y, side, side)
     rect(cell, "met3", cap_x + side + 1.0, n_tracks[0]["vss"][2] - 0.25, cap_x + side + 1.66, cap_y)
