@@ -65,6 +65,50 @@ The first toggle double-stepped on a slow clock edge, because its master and sla
 
 A node named gnd is node 0 in ngspice, so the ground-phase gate first drove ground. The Schmitt trigger first switched at 1.23 V, which cost headroom for the current source, and a weaker feedback device brought it to about 0.85 V. The transfer phase was under 130 ns at slow_cold with 5 to 7 ns gaps and a 17.5 ns ground pulse, and stronger gap mirrors with a smaller one-shot capacitor restored it. The transfer gate left 0.55 mV at slow_cold with a 2 um lvt PMOS and 0.19 mV with 4 um. The one-shot spread from 10.3 to 17.6 ns over the MIM corners, and an nfet gate capacitor brings it to 12.4 to 15.0 ns. With en low the latch and pulse nodes were undefined at the operating point, because the bias is off, and en_b now sets both.
 
+### Idle array switches leaking into the pad
+
+The bench fixture first used a pfet_01v8 of W 40 um and L 0.15 um as the array switch of each column. At fast_hot each idle switch leaked about 68 nA into the pad at vcm, and three idle columns put 204 nA into it, which shortened the period by a share that grows with R. Linearity read 16.9 % of reading at fast_hot. The array switch is now a pfet_01v8 of L 0.5 um, two fingers of 60 um around one shared drain with both sources on the well outside. Seven idle columns put 0.005 nA into the pad at fast_hot (array_switch bench), and linearity reads 0.36 % of reading there (linearity bench, fast_hot, extracted core).
+
+### Lvt tap gates leaking out of the ladder
+
+The first mux had five lvt T-switches at the summing node, one for the pad and one for each ladder tap. With the 800 kOhm tap selected, the idle tap paths above it sat within 0.1 V of vdd, and their outer halves (pfet_01v8_lvt, 8.2 uA per 100 um at fast_hot with Vgs = 0) drew microamperes out of a ladder that carries 0.8 uA. The mux now has only two T-switches at sum, the pad gate and the ladder gate, and four tap switches of pfet_01v8 with L 0.5 um that connect vdd to the selected tap with full gate drive. The ladder is one string from its bottom node lb. Every off path into a node in use reads 8.9 pA or less at fast_hot (mux bench, extracted mux).
+
+### Drain edges of lone fingers
+
+With each finger of the lvt gates drawn as a lone strip, the drain's free edge (pd = 2W + 0.58) dominated the junction leakage, and the gates put 18 to 29 pA into sum at fast_hot, over the 20 pA budget. Each gate is now one row of alternating fingers with shared strips, so only the row ends have a free edge, and the leakage into sum fell to 8.2 pA on the schematic. The leakage figures of the Leakage table in the architecture were taken without junction areas. A single pfet_01v8 finger of W 40 um and L 0.5 um with its junctions leaks 11 pA at fast_hot with VDD/3 across it, not 0.7 pA, so the tap and array switches put their drain between two gates.
+
+### Tap switches drawn with their drains outside
+
+The first layout of lp_mux drew each tap switch with the tap on both outer strips and vdd in the middle, the reverse of the netlist. Each outer drain strip then had a free edge of 50 um, and the extracted mux put 28 pA into the ladder for every off switch below the selected tap, 83.6 pA with the 800 kOhm tap selected at fast_hot. The layout now puts vdd on the outer strips and the tap on the shared middle strip, and the figure reads 2.0 pA.
+
+### Top plates counted as wiring capacitance
+
+Magic counts met4 over met3 as wiring capacitance even where capm lies between them. With full met4 plates over each MIM unit, Csw gained 64 fF (5.1 %) and Ci 1.74 pF in extraction. Each top plate is now contacted along one edge only, which leaves 11.6 fF on Csw and 156 fF from sum to vctl. Together with the rest of the extracted summing node, the period at 300 kOhm and tt read 1.5292 us, 1.95 % long against the 2 % row. Csw was trimmed from 24.85 um to 24.65 um, and the period reads 1.5053 us (0.35 %) at tt, 12.5 % long at slow_cold and 11.1 % short at fast_hot (period bench, extracted core).
+
+### Stability probe blind to wiring across Ci
+
+The stability bench opens the loop across Ci with a replica of its 49 units, so any capacitance from sum to vctl outside those units bypasses the probe. With full top plates the extracted core read 65.1 degrees at fast_hot, which was optimistic, because 1.7 pF of sum-to-vctl wiring lay outside the replica. With the plates contacted along one edge, the bypass is 156 fF, and the extracted core reads 61.2 degrees at fast_hot. The margin is thin. It comes from about 390 fF of Ci's bottom plates to the substrate on vctl, which the layout cannot remove.
+
+### Extra output edge from the toggle
+
+The divide-by-two's latch nodes carried only device capacitance. A 2 ns trapezoidal step landed the slave, then the master, in their other stable state as the Schmitt trigger switched, with no input of the toggle moving. Every internal net of lp_vco now carries an estimated wire load (5 fF on nets that cross the cell, 2 fF within a gate group and on the eight latch nodes, 0.5 fF between stacked devices), and ngspice integrates with gear at a 2 ns step. The convergence check in runs/convergence.md (period bench at tt, trap and gear at 2 ns and 1 ns) moved the period by less than the bench's print resolution of about 0.0007 % when the step was halved.
+
+### Transfer phase short after the wire loads
+
+The loads on the starved delay and pulse nodes widened the non-overlap gaps (gap_open from 3.16 to 4.66 ns at tt) and the ground phase (13.8 to 15.7 ns), which pulled the transfer phase at 6.5 MHz down to 128.1 ns at tt and 126.6 ns at fast_hot, under the 130 ns row. The gap-delay mirrors went from 1.8 and 1.5 uA to 5 and 4 uA, the one-shot mirror from 1 to 1.25 uA, and the pulse capacitor from L 1 to 0.75 um, which brings the transfer phase back to 131.6 to 133.3 ns. The bench's 0.5 % frequency tolerance at 6.5 MHz leaves about 0.8 ns of scatter in that figure, so the margin of 1.55 ns at fast_hot is thin.
+
+### Leakage bench numerics
+
+A closed lvt gate with exactly 0 V across it gave NaN in the mux bench, so the bench sets the far end 1 uV above and then below vcm and averages the two currents. An offset written through `$&` was rounded to six digits and vanished, so the offsets are separate small sources in series. An offset of 10 uV left a false floor of about 1.3 pA from the gate's curvature, and 1 uV cuts it to about 0.01 pA.
+
+### Noise window twice too long
+
+The noise bench averaged the input noise over 192 us, while 64 output periods at 300 kOhm last 96 us and the sampled term already counted 128 oscillator cycles. A window twice too long reads white noise 1.41 times too low. The measurement now takes the window as 64 periods of the nominal 1.5 us, and a test holds the window and the white-noise figure to that.
+
+### Settling read without evidence
+
+The settling figure took its final period from the last four periods of the record, and at fast_hot the record ended 21 us after the settled point. The final period is now the mean of the last ten periods, and the measurement fails unless ten periods follow the settled point.
+
 ## Open problems
 
 Two of the ten tt mismatch samples of the ladder bench read 6.4 and 6.7 %, because out gave one extra edge in the 100 kOhm window (4 MHz). The other samples read 0.22 to 0.29 %. The cause is not isolated yet. A double firing of the oscillator at its highest operating frequency is the first suspect, since the toggle latches cannot step twice on one ground phase.
