@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout demo signoff pytest test sweep clean
+.PHONY: all setup layout demo signoff pytest test sweep crossings clean
 
 all: test
 
@@ -26,6 +26,9 @@ test: signoff pytest
 
 sweep: setup layout
 	@scripts/sweep.sh
+
+crossings: setup layout
+	@scripts/crossings.sh
 
 clean:
 	rm -rf build

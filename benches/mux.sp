@@ -1,8 +1,9 @@
 lapperiod mux on-resistance and leakage
 
 * Tight tolerances and a small gmin, because a 100 Ohm gate at 5.4 uA moves its far
-* end by only 0.5 mV and the leakage is read in pA.
-.option reltol=1e-7 vntol=1e-10 abstol=1e-16 gmin=1e-15
+* end by only 0.5 mV and the leakage is read in pA. A gmin of 1e-15 failed the operating
+* point at ss and 85 C, and 1e-14 adds at most 20 fA to a node near 2 V.
+.option reltol=1e-7 vntol=1e-10 abstol=1e-16 gmin=1e-14
 
 * rails, with sum held at two thirds of the supply
 vsup vdd 0 {vdd}
