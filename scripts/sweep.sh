@@ -6,6 +6,7 @@ cd "$(dirname "$0")/.."
 work=build/sweep
 result=runs/sweep_tt.csv
 limit_pct=1
+minimum_periods=12
 values=${SWEEP_VALUES:-"100k 130k 150k 180k 200k 220k 270k 300k 330k 390k 430k 470k 510k 560k 620k 680k 750k 820k 910k 1meg"}
 
 rm -rf "$work"
@@ -18,11 +19,13 @@ printf '\n[[bench]]\nname = "sweep"\ndeck = "benches/sweep.sp"\n' >> "$config"
 
 # Run one sensor value
 run_value() {
-  local value=$1
+  local value=$1 code
   echo "sweep: $value started"
   signoff sim "$config" sweep --corner tt --at "rsens=$value" --out "$work/$value" \
     > "$work/$value.log" 2>&1
-  echo "sweep: $value finished, exit $?"
+  code=$?
+  echo "$code" > "$work/$value.exit"
+  echo "sweep: $value finished, exit $code"
 }
 
 # Run the values two at a time
@@ -38,7 +41,8 @@ done
 wait
 
 # Collect every period with its deviation from the value's mean
-echo "record,rsens_ohm,edge,t_rise_us,period_us,deviation_pct,verdict" > "$result"
+echo "# written by scripts/sweep.sh (make sweep), every output period at tt with its deviation from the mean of its sensor value" > "$result"
+echo "record,rsens_ohm,edge,t_rise_us,period_us,deviation_pct,verdict" >> "$result"
 status=0
 for value in $values; do
   data=$(find "$work/$value" -name periods.dat 2>/dev/null | head -n 1)
@@ -48,7 +52,13 @@ for value in $values; do
     status=1
     continue
   fi
-  awk -v value="$value" -v limit="$limit_pct" -v out="$result" '
+  if [ "$(cat "$work/$value.exit" 2>/dev/null)" != 0 ]; then
+    echo "summary,$value,0,,,,no result" >> "$result"
+    echo "sweep: $value FAIL, signoff sim failed (see $work/$value.log)"
+    status=1
+    continue
+  fi
+  awk -v value="$value" -v limit="$limit_pct" -v minimum="$minimum_periods" -v out="$result" '
     /^#/ { next }
     NF != 4 || $4 + 0 <= 0 { garbled = 1; next }
     {
@@ -57,7 +67,7 @@ for value in $values; do
       sum += period[n]
     }
     END {
-      if (garbled || n < 2) {
+      if (garbled || n < minimum) {
         printf "summary,%s,%d,,,,no result\n", value, n >> out
         printf "sweep: %s FAIL, %d periods, record incomplete\n", value, n
         exit 1
@@ -68,14 +78,27 @@ for value in $values; do
         deviation = (period[i] / mean - 1) * 100
         if (deviation < 0 ? -deviation > worst : deviation > worst)
           worst = deviation < 0 ? -deviation : deviation
-        printf "period,%s,%d,%.4f,%.6f,%+.4f,\n", rsens, edge[i], t[i], period[i], deviation >> out
+        printf "period,%.0f,%d,%.4f,%.6f,%+.4f,\n", rsens, edge[i], t[i], period[i], deviation >> out
       }
       verdict = worst > limit ? "FAIL" : "pass"
-      printf "summary,%s,%d,,%.6f,%.4f,%s\n", rsens, n, mean, worst, verdict >> out
-      printf "sweep: %s ohm, %d periods, mean %.6f us, largest deviation %.4f %%, %s\n", rsens, n, mean, worst, verdict
+      printf "summary,%.0f,%d,,%.6f,%.4f,%s\n", rsens, n, mean, worst, verdict >> out
+      printf "sweep: %.0f ohm, %d periods, mean %.6f us, largest deviation %.4f %%, %s\n", rsens, n, mean, worst, verdict
       exit verdict == "FAIL"
     }' "$data" || status=1
 done
+
+# Report the netlists each value ran on
+# Other work can edit cells/ or rebuild build/gds while the sweep runs, and each
+# value takes its netlists when it starts, so values that differ are named.
+first=${values%% *}
+grep -h -m 1 -i 'schematic of\|extracted' "$work/$first.log" | sed 's/^/sweep: /'
+for value in $values; do
+  echo "$(cat "$work/$value"/netlists/*.spice 2>/dev/null | md5sum | cut -c1-8) $value"
+done > "$work/netlists.txt"
+if [ "$(cut -d' ' -f1 "$work/netlists.txt" | sort -u | wc -l)" -gt 1 ]; then
+  echo "sweep: note, the values ran on different netlists (hash of the netlists, values):"
+  awk '{ group[$1] = group[$1] " " $2 } END { for (hash in group) print "sweep:   " hash ":" group[hash] }' "$work/netlists.txt"
+fi
 
 echo "sweep: every period in $result"
 if [ $status -ne 0 ]; then
