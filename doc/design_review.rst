@@ -157,3 +157,101 @@ Each case was checked against the shortest run that shows it.
        after the step (schematic, signoff sim at tt). The logic bench case
        with en pulses at column changes is not written yet, because
        lp_counter is not built, and it is listed with the counter.
+
+Review of the first converter on transistors
+--------------------------------------------
+
+The first converter was read as netlists and run at its corners. Each case
+was shown by a short run of the landed cells, and the plan was fixed. Figures
+in the last column come from the CI run named in the README, with the drawn
+core simulated from its extracted layout, unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The idle columns' array switches (pfet_01v8, W 40 um, L 0.15 um)
+       leaked about 68 nA each into the pad at fast_hot. Linearity read
+       16.9 % of reading and the supply row 2.50 % there.
+     - high
+     - Array switch of L 0.5 um, two 60 um fingers around one shared drain,
+       stated in the README as the IP's condition on the sensor chip.
+     - Project rows on the array_switch bench: seven idle columns put
+       {idle_leak} nA into the pad at fast_hot (at most 0.2 nA), on-resistance
+       {array_ron} ohm at slow_cold and {array_change} ohm of change. Linearity
+       reads {lin_fh} % of reading and the supply row {supply_fh} % at fast_hot.
+   * - 13
+     - The lvt tap gates at the summing node leaked microamperes out of the
+       ladder at fast_hot, and a regular pfet_01v8 can't pass vcm at
+       slow_cold.
+     - high
+     - Tap switches of pfet_01v8, L 0.5 um, at the supply end of the ladder;
+       only the pad gate and the ladder gate at sum; the leakage rule for
+       every node in use.
+     - Mux rows in the core's configuration, extracted mux: at most
+       {leak_sum} pA into sum, {leak_ladder} pA into the ladder and
+       {leak_pad} pA into the pad at fast_hot. The ladder ratio reads
+       {ladder_corners} at tt, slow_cold and fast_hot (ladder_corners).
+   * - 14
+     - The toggle gave an extra output edge, because the trapezoidal step
+       landed a latch that only device capacitance held in its other state.
+     - high
+     - Wire loads on every internal net of lp_vco, gear integration at 2 ns
+       chosen by a recorded convergence check (runs/convergence.md).
+     - Largest single-period deviation rows on every converter bench, at
+       most {deviation} % over all corners and the mismatch samples. The
+       sweep of 20 sensor values at tt in runs/sweep_tt.csv (`make sweep`)
+       reads at most 0.03 %.
+   * - 15
+     - The lvt mirror gives about 2.2 mV of integrator offset at 3 sigma
+       against the 1 mV budget, and no run held the supply row with
+       mismatch.
+     - medium
+     - The supply row runs with 10 mismatch samples. The mirror is not
+       resized and the integrator is not chopped, for the reasons in the
+       design notes.
+     - Stability bench with 30 mismatch samples at tt (signoff sim on the
+       schematic of commit c033215): offset sigma 0.894 mV. Project row
+       supply_mismatch: {supply_mc}.
+   * - 16
+     - The schematic sign-off took 30 minutes of wall time, a third of it in
+       the ten ladder samples, before the extracted core and the faults.
+     - medium
+     - Waits and windows cut to what each figure needs, faults aimed at the
+       mux bench and LVS in the core's configuration.
+     - CI wall time and the CPU time of each bench in the design notes.
+   * - 17
+     - The plan's R0 equation gives about -0.7 kOhm, while the converter
+       measured +836 ohm at tt and +1052 ohm at slow_cold.
+     - high
+     - The missing term is found from block simulations before the model is
+       written.
+     - Not built yet. The model and its bench are listed in the pending list.
+       The best-fit intercept now reads {r0}.
+   * - 18
+     - A 300 ohm array switch driven by the whole supply moves the period at
+       300 kOhm by about 0.03 % across the supply.
+     - medium
+     - Under 150 ohm at slow_cold and under 50 ohm of change, as a
+       datasheet condition; the bench switch is sized to it.
+     - Project rows on the array_switch bench, as for finding 12. The supply
+       row reads {supply_all}.
+   * - 19
+     - An idle-column allowance of 0.5 nA alone costs 0.06 to 0.07 % of
+       linearity.
+     - medium
+     - 0.2 nA at ff, 1.98 V and 85 C with VDD/3 across each switch.
+     - Project row array_switch idle_leak: {idle_leak} nA at fast_hot.
+   * - 20
+     - A 20 pA row on the pad side fails during the self-test, or means
+       nothing if the bench holds the pad at vcm.
+     - low
+     - The rows apply to current into a node while it is in use.
+     - The mux bench reads sum with every selection, the pad with sel0 and
+       the ladder with each tap selected, at both supplies.

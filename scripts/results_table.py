@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Results table from a sign-off run"""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+SOURCES = {"layout": "extracted core", "schematic": "schematic"}
+
+
+class TableError(Exception):
+    pass
+
+
+def read_rows(config):
+    """spec rows of a configuration and the files that it includes"""
+    rows, path = [], Path(config)
+    while path:
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TableError(f"{path}: {error}")
+        rows += data.get("spec", [])
+        include = data.get("include")
+        path = Path(include) if include else None
+    return rows
+
+
+def read_values(run):
+    values = {}
+    try:
+        with open(Path(run) / "spec" / "values.csv") as handle:
+            for record in csv.DictReader(handle):
+                values.setdefault(record["row"], []).append(record)
+    except (OSError, KeyError) as error:
+        raise TableError(f"{run}: no spec values ({error})")
+    return values
+
+
+def read_items(run):
+    try:
+        report = json.loads((Path(run) / "report.json").read_text())
+        return {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    except (OSError, KeyError, ValueError) as error:
+        raise TableError(f"{run}: no spec check in report.json ({error})")
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    return " and ".join(parts)
+
+
+def margin_text(row, worst):
+    if worst is None:
+        return ""
+    if "max" in row and row["max"] != 0:
+        return f"{(row['max'] - worst) / abs(row['max']) * 100:.0f} %"
+    if "min" in row and row["min"] != 0:
+        return f"{(worst - row['min']) / abs(row['min']) * 100:.0f} %"
+    return ""
+
+
+def table(config, run):
+    rows = read_rows(config)
+    values = read_values(run)
+    items = read_items(run)
+    lines = ["| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        name = row["name"]
+        item = items.get(name)
+        records = values.get(name, [])
+        by_corner = {record["where"]: record for record in records}
+        cells = [f"{float(by_corner[c]['value']):.4g}" if c in by_corner else "" for c in CORNERS]
+        samples = [float(r["value"]) for r in records if "sample" in r["where"]]
+        mismatch = ""
+        if samples:
+            mismatch = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
+            if row.get("statistic"):
+                mismatch += f", {row['statistic']} per the status"
+        sources = sorted({SOURCES.get(r.get("netlist", ""), r.get("netlist", "")) for r in records})
+        worst = None
+        status = "not run"
+        if item:
+            status = item["status"]
+            number = re.match(r"\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)", item["text"])
+            worst = float(number.group(1)) if number else None
+        label = f"{name}{' (stretch)' if row.get('stretch') else ''}"
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {mismatch} | {margin_text(row, worst)} | {', '.join(sources)} | {status} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="markdown results table from a sign-off run")
+    parser.add_argument("config", help="signoff configuration, for example signoff/lapperiod.toml")
+    parser.add_argument("run", help="run folder, for example build/signoff/lapperiod")
+    args = parser.parse_args(argv)
+    try:
+        lines = table(args.config, args.run)
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    print(f"<!-- made by scripts/results_table.py {args.config} {args.run} -->")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
