@@ -10,25 +10,40 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
-SOURCES = {"layout": "extracted core", "schematic": "schematic"}
 
 
 class TableError(Exception):
     pass
 
 
-def read_rows(config):
-    """spec rows of a configuration and the files that it includes"""
-    rows, path = [], Path(config)
+def read_config(config):
+    """spec rows, bench decks and drawn cells of a configuration and the files that it includes"""
+    rows, decks, drawn, path = [], {}, set(), Path(config)
     while path:
         try:
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise TableError(f"{path}: {error}")
-        rows += data.get("spec", [])
+        rows = data.get("spec", []) + rows
+        decks.update({bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])})
+        library = data.get("library", {})
+        if library.get("layout"):
+            drawn.update(library.get("cells", []))
+        drawn.update(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
         include = data.get("include")
         path = Path(include) if include else None
-    return rows
+    return rows, decks, drawn
+
+
+def source(deck, drawn):
+    """extracted where the bench's deck holds a drawn cell, directly or through the top level"""
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise TableError(f"{deck}: {error.strerror}")
+    if drawn and ("lapperiod.spice" in text or any(cell in text for cell in drawn)):
+        return "extracted core"
+    return "schematic"
 
 
 def read_values(run):
@@ -71,7 +86,7 @@ def margin_text(row, worst):
 
 
 def table(config, run):
-    rows = read_rows(config)
+    rows, decks, drawn = read_config(config)
     values = read_values(run)
     items = read_items(run)
     lines = ["| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |",
@@ -88,7 +103,8 @@ def table(config, run):
             mismatch = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
             if row.get("statistic"):
                 mismatch += f", {row['statistic']} per the status"
-        sources = sorted({SOURCES.get(r.get("netlist", ""), r.get("netlist", "")) for r in records})
+        bench = row["figure"].split(".")[0]
+        origin = source(decks[bench], drawn) if bench in decks else ""
         worst = None
         status = "not run"
         if item:
@@ -97,7 +113,7 @@ def table(config, run):
             worst = float(number.group(1)) if number else None
         label = f"{name}{' (stretch)' if row.get('stretch') else ''}"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {mismatch} | {margin_text(row, worst)} | {', '.join(sources)} | {status} |")
+                     + f" | {mismatch} | {margin_text(row, worst)} | {origin} | {status} |")
     return lines
 
 
