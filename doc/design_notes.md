@@ -109,6 +109,10 @@ The noise bench averaged the input noise over 192 us, while 64 output periods at
 
 The settling figure took its final period from the last four periods of the record, and at fast_hot the record ended 21 us after the settled point. The final period is now the mean of the last ten periods, and the measurement fails unless ten periods follow the settled point.
 
+### Integrator offset over its budget
+
+With 30 mismatch samples at tt, the stability bench reads an integrator offset of 0.894 mV (1 sigma), 2.7 mV at 3 sigma, against the plan's budget of about 1 mV. The lvt mirror dominates it. The supply row with 10 mismatch samples still holds, with at most 0.109 % of period change against 0.2 % (supply bench at tt, extracted core), because the other supply terms are small in practice (0.030 % without mismatch at tt). The mirror was not resized. Four times its area at the same W/L halves its share, but its gate capacitance puts a pole-zero pair near 1 MHz, under the crossover, and the phase margin at fast_hot is only 61.2 degrees on the extracted core. Chopping in step with the toggle is not built either, because it adds switches at the amplifier's inputs and their charge injection to a loop that already meets its row.
+
 ## Open problems
 
 Two of the ten tt mismatch samples of the ladder bench read 6.4 and 6.7 %, because out gave one extra edge in the 100 kOhm window (4 MHz). The other samples read 0.22 to 0.29 %. The cause is not isolated yet. A double firing of the oscillator at its highest operating frequency is the first suspect, since the toggle latches cannot step twice on one ground phase.
