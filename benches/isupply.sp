@@ -18,7 +18,7 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 1n 54u
+tran 2n 54u
 
 * count 40 whole output periods
 compose window_key values 100e3
