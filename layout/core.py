@@ -395,14 +395,14 @@ def draw_sc(out):
 def draw_integrator(out):
     cell = layout.create_cell("lp_integrator")
     # The diode takes the first finger, and each drain column below serves two fingers.
-    drains = ["vctl", "vctl", "tail", "vctl", "vctl", "vctl", "tail", "vctl", "vctl"]
+    drains = ["vctl", "vctl", "vctl", "tail", "vctl", "vctl", "vctl", "vctl", "tail", "vctl", "vctl", "vctl"]
     bias_columns = ["ib"] + [n for d in drains for n in ("vss", d)] + ["vss"]
     pair_gates = [g for g in "abbaabba" for _ in range(2)]
     pair_columns = ["tail"]
     for g in "abbaabba":
         pair_columns += ["d1" if g == "a" else "d2", "tail"]
     rows = [
-        ("n", [(4, 4, ["ib"] * 19, bias_columns, False)]),
+        ("n", [(4, 4, ["ib"] * 25, bias_columns, False)]),
         ("n", [(10, 5, ["vcm" if g == "a" else "sum" for g in pair_gates], pair_columns, False)]),
         ("n", [(0.42, 0.15, ["en"], ["en_b", "vss"], False),
                (0.42, 0.15, ["en_b"], ["ib", "vss"], False),
@@ -411,7 +411,7 @@ def draw_integrator(out):
                (0.42, 0.15, ["en"], ["d1", "vdd"], False),
                (1, 0.5, ["en"], ["vctl", "sum"], False)]),
         ("p", [(8, 4, ["d2"] * 4, ["d2", "vdd", "d1", "vdd", "d2"], True)]),
-        ("p", [(1.5, 1, ["d1"] * 14, ["vdd", "vctl"] * 7 + ["vdd"], True)]),
+        ("p", [(1.5, 1, ["d1"] * 20, ["vdd", "vctl"] * 10 + ["vdd"], True)]),
     ]
     groups, top, right = [], 0.0, 0.0
     for kind, devices in rows:

@@ -109,6 +109,12 @@ The noise bench averaged the input noise over 192 us, while 64 output periods at
 
 The settling figure took its final period from the last four periods of the record, and at fast_hot the record ended 21 us after the settled point. The final period is now the mean of the last ten periods, and the measurement fails unless ten periods follow the settled point.
 
+### Summing node unsettled at the end of the transfer phase
+
+On the extracted core, linearity read 0.457 % of reading at tt, 0.363 % at fast_hot and 0.610 % at slow_cold, over the 0.5 % row. The period at 100 kOhm sat about 0.9 % long, and the excess fell by nine times from 100 kOhm to 200 kOhm. A probe of the converter at 100 kOhm and slow_cold showed the summing node 91 mV below vcm 18 ns into the transfer phase, 18.5 mV above it at 138 ns, and still 14.6 mV above it at the end of the 258.7 ns phase, while vctl swung from 0.41 V down to 0.25 V and back. Csw therefore took 1.35 % more charge than Csw x vcm at the highest frequency. About 9 mV of that error is the integrator's lag behind the sensor-current ramp, which scales with 1/R and only adds to R0. The rest is the packet's recovery, which does not scale with 1/R and bends the line. The second stage of the integrator was 14 units of 1 uA and could not pull vctl back fast enough after each packet. Twenty units (20 uA) bring linearity to 0.049 % at tt, 0.046 % at slow_cold and 0.013 % at fast_hot, and the phase margin on the extracted core rises to 74.1, 80.4 and 68.3 degrees, because the output pole moves up. The integrator's share of the supply current grows by 6 uA.
+
+Three other changes were tried first, each in a copy of the project with the drawn core extracted. A slower turn-on of the transfer gate in lp_vco, a larger nulling resistor and a larger Cc each moved the residual at 100 kOhm by less than the margin needed, so none was taken.
+
 ### Integrator offset over its budget
 
 With 30 mismatch samples at tt, the stability bench reads an integrator offset of 0.894 mV (1 sigma), 2.7 mV at 3 sigma, against the plan's budget of about 1 mV. The lvt mirror dominates it. The supply row with 10 mismatch samples still holds, with at most 0.109 % of period change against 0.2 % (supply bench at tt, extracted core), because the other supply terms are small in practice (0.030 % without mismatch at tt). The mirror was not resized. Four times its area at the same W/L halves its share, but its gate capacitance puts a pole-zero pair near 1 MHz, under the crossover, and the phase margin at fast_hot is only 61.2 degrees on the extracted core. Chopping in step with the toggle is not built either, because it adds switches at the amplifier's inputs and their charge injection to a loop that already meets its row.
