@@ -111,7 +111,7 @@ The settling figure took its final period from the last four periods of the reco
 
 ### Summing node unsettled at the end of the transfer phase
 
-On the extracted core, linearity read 0.457 % of reading at tt, 0.363 % at fast_hot and 0.610 % at slow_cold, over the 0.5 % row. The period at 100 kOhm sat about 0.9 % long, and the excess fell by nine times from 100 kOhm to 200 kOhm. A probe of the converter at 100 kOhm and slow_cold showed the summing node 91 mV below vcm 18 ns into the transfer phase, 18.5 mV above it at 138 ns, and still 14.6 mV above it at the end of the 258.7 ns phase, while vctl swung from 0.41 V down to 0.25 V and back. Csw therefore took 1.35 % more charge than Csw x vcm at the highest frequency. About 9 mV of that error is the integrator's lag behind the sensor-current ramp, which scales with 1/R and only adds to R0. The rest is the packet's recovery, which does not scale with 1/R and bends the line. The second stage of the integrator was 14 units of 1 uA and could not pull vctl back fast enough after each packet. Twenty units (20 uA) bring linearity to 0.049 % at tt, 0.046 % at slow_cold and 0.013 % at fast_hot, and the phase margin on the extracted core rises to 74.1, 80.4 and 68.3 degrees, because the output pole moves up. The integrator's share of the supply current grows by 6 uA.
+On the extracted core, linearity read 0.457 % of reading at tt, 0.363 % at fast_hot and 0.610 % at slow_cold, over the 0.5 % row. The period at 100 kOhm sat about 0.9 % long, and the excess fell by nine times from 100 kOhm to 200 kOhm. A probe of the converter at 100 kOhm and slow_cold showed the summing node 91 mV below vcm 18 ns into the transfer phase, 18.5 mV above it at 138 ns, and still 14.6 mV above it at the end of the 258.7 ns phase, while vctl swung from 0.41 V down to 0.25 V and back. Csw therefore took 1.35 % more charge than Csw x vcm at the highest frequency. About 9 mV of that error is the integrator's lag behind the sensor-current ramp, which scales with 1/R and only adds to R0. The rest is the packet's recovery, which does not scale with 1/R and bends the line. The second stage of the integrator was 14 units of 1 uA. It could not hold vctl against the packet's charge step, so vctl fell by 160 mV on the sink while d1 slewed on the 4 uA tail current, and the node took about 130 ns to recover. Twenty units (20 uA) bring linearity to 0.049 % at tt, 0.046 % at slow_cold and 0.013 % at fast_hot, and the phase margin on the extracted core rises to 74.1, 80.4 and 68.3 degrees, because the output pole moves up. The integrator now draws 24.0 uA at tt (stability bench), over the plan's 20 uA for the block, and the converter draws 40.4 uA at 100 kOhm and tt with the sensor (isupply bench, in a copy of the project with this change), well inside the 90 uA row.
 
 The same probe, in a copy of the project with the core extracted, read the summing node 14.3 mV above vcm at the end of the transfer phase as built, 15.9 mV with the turn-on of the transfer gate starved from the bias mirror in lp_vco, 18.9 mV with the nulling resistor shortened from l 210 um to 148 um, and 6.2 mV with the twenty units that were taken.
 
