@@ -121,10 +121,10 @@ With 30 mismatch samples at tt, the stability bench reads an integrator offset o
 
 ## Open problems
 
-Two of the ten tt mismatch samples of the ladder bench read 6.4 and 6.7 %, because out gave one extra edge in the 100 kOhm window (4 MHz). The other samples read 0.22 to 0.29 %. The cause is not isolated yet. A double firing of the oscillator at its highest operating frequency is the first suspect, since the toggle latches cannot step twice on one ground phase.
+The phase margin of the integrator on the extracted core is the thinnest of the loop's rows at the corner crossings. Before the second stage was widened, it read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low (runs/crossings.md), and that crossing has not been rerun with the twenty-unit stage.
 
-At fast_hot the converter runs short by a share that grows with resistance, 4.7 % at 200 kOhm to 24 % at 1 MOhm, so linearity reads 16.9 % of reading and the supply row 2.50 % there. That is the signature of an extra current of about 0.2 uA into the pad or the summing node. The off array switches of the idle columns (pfet_01v8, W 40 um, at 85 C) and the lvt mux paths are the suspects, and neither has been measured alone yet.
+The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see above), and the supply row with mismatch holds at 0.109 % against 0.2 %.
 
-The off leakage of the lvt outer halves at fast_hot is about 0.5 uA a path even at L 1, and 26 to 33 uA at L 0.35 drawn from a far end at vdd. During the self-test the taps that are not selected would therefore pull current from the ladder, which is estimated by hand and not simulated yet. A regular-threshold switch at the top of each idle path is one way out.
+The transfer phase at 6.5 MHz is 131.6 ns at fast_hot against its 130 ns row, with about 0.8 ns of scatter in the bench's figure.
 
 With one path on, the mux adds 3.6 pF to the summing node at tt, and 0.45 pF with all paths off. The stability bench carries the real mux, ladder, pad and column, so this load is in its figure.
