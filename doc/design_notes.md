@@ -121,7 +121,7 @@ With 30 mismatch samples at tt, the stability bench reads an integrator offset o
 
 ## Open problems
 
-The phase margin of the integrator on the extracted core is the thinnest of the loop's rows at the corner crossings. Before the second stage was widened, it read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low (runs/crossings.md), and that crossing has not been rerun with the twenty-unit stage.
+The corner crossings in runs/crossings.md were run before the integrator's second stage was widened, when the phase margin read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low. With the twenty-unit stage, the stability bench reads 68.2 to 79.3 degrees over the five crossings (`signoff sim runs/crossings.toml stability` on the extracted core). The other benches were not rerun at the crossings after that change.
 
 The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see above), and the supply row with mismatch holds at 0.109 % against 0.2 %.
 
