@@ -21,6 +21,22 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 The whole `signoff run` in CI (clean clone of commit d2238eb, 8 cores, empty HOME) took 1803 s of wall time and 184 CPU minutes, and `.ci/run` took 30 min 3 s in all. That run stopped after sign-off, because linearity and supply at fast_hot were not yet on the pending list, so pytest did not run in it; the tests pass on their own (`make pytest`, 32 passed). The CPU time of each bench at tt, from `signoff sim` runs with reltol 1e-4 on this machine, was about 195 s for period, 80 s for vco, 5 s for stability, 3 s for noise, 4 s for startup and 2 s for mux. The other converter benches scale with their simulated time (period simulates 105 us), and the ladder bench runs ten mismatch samples at tt.
 
+## Corner crossings
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow (`make crossings`, results in runs/crossings.md, started from commit 63bc3d1 with the core extracted and the integrator's second stage at 14 units). The worst figure of each bench over the five crossings is below.
+
+| Bench | Worst figure | Crossing |
+|---|---|---|
+| startup | 0.125 us, 0.85 uA | tt with res and cap high |
+| stability | 60.5 degrees (68.2 degrees after the second stage was widened) | ff, 1.98 V, -20 C, low |
+| mux | 104.9 ohm on, 8.9 pA into sum | ss, 1.62 V, 85 C, high; ff, 1.62 V, 85 C, low |
+| array_switch | 104.4 ohm, 31.8 ohm of change, 0.005 nA idle | ss, 1.62 V, 85 C; ff, 1.98 V, -20 C; ff, 1.62 V, 85 C |
+| vco | 15.1 MHz at the lower rail, transfer phase 132.8 ns | ss, 1.62 V, 85 C; tt with res and cap low |
+| period | 14.3 % gain error, 0.021 % deviation | tt with res and cap high, before the Csw trim |
+| ladder | 0.67 % ratio error, 0.12 % deviation | ff, 1.98 V, -20 C, low |
+
+Two cases gave no figure at first. The mux bench's operating point failed at ss, 1.62 V and 85 C with gmin at 1e-15, and with 1e-14 it reads 104.9 ohm and 1.6 pA into sum there. The ladder bench's windows were too short at tt with res and cap high, where the period is 14 % long, and with the windows of the committed deck (162 us) it reads 0.042 %. Both fixes are in the benches, and both cases were rerun once with `signoff sim runs/crossings.toml`.
+
 ## Design failures
 
 ### Divider tap at a third of the supply
