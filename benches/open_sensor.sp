@@ -1,8 +1,8 @@
 lapperiod open sensor and pad shorted to vss
 
 * Out must stay static for longer than the counter's window time-out of 65535
-* cycles at 50 MHz (1310.7 us). At fast_hot the loop takes about 320 us to wind
-* the oscillator down to its stop, so the run lasts 2 ms. The step is capped at
+* cycles at 50 MHz (1310.7 us). At fast_hot the oscillator slows down over its
+* last cycles and gives its last edge about 790 us after en, so the run lasts 3 ms. The step is capped at
 * 100 ns, because this bench only looks for edges and a 2 ns cap would cost
 * 700,000 points on a circuit that has stopped.
 .include $ROOT/cells/lapperiod.spice
@@ -26,7 +26,7 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-let t_stop = 2e-3
+let t_stop = 3e-3
 let t_enable = 2e-6
 
 * run open (case 0), then with the pad shorted (case 1)
@@ -34,7 +34,7 @@ foreach case 0 1
   if $case = 1
     alter rshort = 1
   end
-  tran 2n 2m 0 100n
+  tran 2n 3m 0 100n
   let half = v(vdd)[0] / 2
 
   * last rising edge of out, or en if out never rose
