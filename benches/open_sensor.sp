@@ -2,9 +2,9 @@ lapperiod open sensor and pad shorted to vss
 
 * Out must stay static for longer than the counter's window time-out of 65535
 * cycles at 50 MHz (1310.7 us). At fast_hot the oscillator slows down over its
-* last cycles and gives its last edge about 790 us after en, so the run lasts 3 ms. The step is capped at
-* 100 ns, because this bench only looks for edges and a 2 ns cap would cost
-* 700,000 points on a circuit that has stopped.
+* last cycles and gives its last edge about 790 us after en, so the run lasts
+* 3 ms. The step is capped at 100 ns, because this bench only looks for edges
+* and a 2 ns cap would cost over a million points on a circuit that has stopped.
 .include $ROOT/cells/lapperiod.spice
 .include $ROOT/benches/fixture.spice
 
