@@ -144,8 +144,12 @@ Each case was checked against the shortest run that shows it.
      - A configuration of kind analog for the drawn core runs the
        whole-converter linearity bench on the extracted core at all three
        corners, held to 0.5 %.
-     - Not built yet, because the core has no layout. It is listed in the
-       pending list.
+     - The converter's configuration takes the layouts of lp_divider,
+       lp_ladder, lp_mux, lp_integrator and lp_sc, so the locked linearity
+       row and every other converter bench run on the extracted core at every
+       corner: linearity reads 0.049 % / 0.046 % / 0.013 % of reading at tt, slow_cold and fast_hot in the CI run named in the README.
+       The core's own configuration of kind analog holds DRC, LVS and the
+       stability row on the extracted core.
    * - 3
      - The counter cannot see the array switch. A window that opens just
        after a step from 100 kOhm to 1 MOhm is cut short by the slewing loop
@@ -183,9 +187,9 @@ core simulated from its extracted layout, unless the entry names another run.
      - Array switch of L 0.5 um, two 60 um fingers around one shared drain,
        stated in the README as the IP's condition on the sensor chip.
      - Project rows on the array_switch bench: seven idle columns put
-       {idle_leak} nA into the pad at fast_hot (at most 0.2 nA), on-resistance
-       {array_ron} ohm at slow_cold and {array_change} ohm of change. Linearity
-       reads {lin_fh} % of reading and the supply row {supply_fh} % at fast_hot.
+       0.005 nA into the pad at fast_hot (at most 0.2 nA), on-resistance
+       101 ohm at slow_cold and 36 ohm of change. Linearity
+       reads 0.013 % of reading and the supply row 0.017 % at fast_hot.
    * - 13
      - The lvt tap gates at the summing node leaked microamperes out of the
        ladder at fast_hot, and a regular pfet_01v8 can't pass vcm at
@@ -195,9 +199,9 @@ core simulated from its extracted layout, unless the entry names another run.
        only the pad gate and the ladder gate at sum; the leakage rule for
        every node in use.
      - Mux rows in the core's configuration, extracted mux: at most
-       {leak_sum} pA into sum, {leak_ladder} pA into the ladder and
-       {leak_pad} pA into the pad at fast_hot. The ladder ratio reads
-       {ladder_corners} at tt, slow_cold and fast_hot (ladder_corners).
+       8.9 pA into sum, 2 pA into the ladder and
+       0.79 pA into the pad at fast_hot. The ladder ratio reads
+       0.168 % / 0.169 % / 0.264 % at tt, slow_cold and fast_hot (ladder_corners).
    * - 14
      - The toggle gave an extra output edge, because the trapezoidal step
        landed a latch that only device capacitance held in its other state.
@@ -205,7 +209,7 @@ core simulated from its extracted layout, unless the entry names another run.
      - Wire loads on every internal net of lp_vco, gear integration at 2 ns
        chosen by a recorded convergence check (runs/convergence.md).
      - Largest single-period deviation rows on every converter bench, at
-       most {deviation} % over all corners and the mismatch samples. The
+       most 0.068 % over all corners and the mismatch samples. The
        sweep of 20 sensor values at tt in runs/sweep_tt.csv (`make sweep`)
        reads at most 0.03 %.
    * - 15
@@ -218,7 +222,7 @@ core simulated from its extracted layout, unless the entry names another run.
        design notes.
      - Stability bench with 30 mismatch samples at tt (signoff sim on the
        schematic of commit c033215): offset sigma 0.894 mV. Project row
-       supply_mismatch: {supply_mc}.
+       supply_mismatch: 0.006 to 0.118 % over ten samples at tt (at most 0.2 %).
    * - 16
      - The schematic sign-off took 30 minutes of wall time, a third of it in
        the ten ladder samples, before the extracted core and the faults.
@@ -233,7 +237,7 @@ core simulated from its extracted layout, unless the entry names another run.
      - The missing term is found from block simulations before the model is
        written.
      - Not built yet. The model and its bench are listed in the pending list.
-       The best-fit intercept now reads {r0}.
+       The best-fit intercept now reads +419 ohm / +552 ohm / +375 ohm at tt, slow_cold and fast_hot.
    * - 18
      - A 300 ohm array switch driven by the whole supply moves the period at
        300 kOhm by about 0.03 % across the supply.
@@ -241,13 +245,13 @@ core simulated from its extracted layout, unless the entry names another run.
      - Under 150 ohm at slow_cold and under 50 ohm of change, as a
        datasheet condition; the bench switch is sized to it.
      - Project rows on the array_switch bench, as for finding 12. The supply
-       row reads {supply_all}.
+       row reads 0.027 % / 0.034 % / 0.017 % at tt, slow_cold and fast_hot.
    * - 19
      - An idle-column allowance of 0.5 nA alone costs 0.06 to 0.07 % of
        linearity.
      - medium
      - 0.2 nA at ff, 1.98 V and 85 C with VDD/3 across each switch.
-     - Project row array_switch idle_leak: {idle_leak} nA at fast_hot.
+     - Project row array_switch idle_leak: 0.005 nA at fast_hot.
    * - 20
      - A 20 pA row on the pad side fails during the self-test, or means
        nothing if the bench holds the pad at vcm.

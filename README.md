@@ -34,19 +34,73 @@ The project needs these tools on PATH. Python packages are installed by `make` w
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations in a clean clone ({CIRUN}). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The model is not built yet, so no figure comes from it.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit e600ab7 with an empty HOME on 8 cores, 43 min 43 s (SIGNOFF FAIL on open_sensor_static at tt, which now stands in signoff/pending, and SIGNOFF PASS on the core)). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The table cells of rows with mismatch samples give the samples; the ladder ratio row is judged on 3 sigma about the mean. The model is not built yet, so no figure comes from it.
 
 The tables are made by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from the run's spec/values.csv and report.json.
 
 ### Converter (signoff/lapperiod.toml)
 
-{TABLE_MAIN}
+<!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
+| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| period_typical | at most 2 % | 0.3867 |  |  |  | 81 % | extracted core | pass |
+| period_corners | at most 15 % | 0.3867 | 12.54 | 11.06 |  | 16 % | extracted core | pass |
+| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted core | pass |
+| linearity | at most 0.5 % of reading | 0.04943 | 0.04619 | 0.01272 |  | 90 % | extracted core | pass |
+| ladder_ratio | at most 1.5 % (3 sigma) |  |  |  | 10 samples at tt, 3 sigma 0.361 % | 76 % | extracted core | pass |
+| noise | at most 0.02 % rms | 0.002291 | 0.002427 |  |  | 88 % | extracted core | pass |
+| settling | at most 200 us | 28.45 | 25.86 | 24.22 |  | 86 % | extracted core | pass |
+| supply | at most 0.2 % | 0.02711 | 0.03357 | 0.01749 |  | 83 % | extracted core | pass |
+| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
+| startup | at most 20 us | 0.107 | 0.2479 | 0.09997 |  | 99 % | schematic | pass |
+| startup_current | at least 0.5 uA | 0.9728 | 0.7246 | 1.374 |  | 45 % | schematic | pass |
+| supply_current | at most 90 uA | 40.39 |  |  |  | 55 % | extracted core | pass |
+| model | at most 0.5 % |  |  |  |  |  |  | fail |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.1194 |  |  |  | 76 % | extracted core | printed, gates nothing |
+| logic_bench | at most 0 |  |  |  |  |  |  | fail |
+| reset_test | at most 0 |  |  |  |  |  |  | fail |
+| flow_setup | at least 0 ns |  |  |  |  |  |  | fail |
+| flow_hold | at least 0 ns |  |  |  |  |  |  | fail |
+| flow_violations | at most 0 |  |  |  |  |  |  | fail |
+| ladder_corners | at most 1.5 % | 0.1678 | 0.1694 | 0.2636 |  | 82 % | extracted core | pass |
+| supply_mismatch | at most 0.2 % |  |  |  | 10 samples, 0.005533 to 0.1184 | 41 % | extracted core | pass |
+| open_sensor_static | at least 1311 us | 2.647 | 2998 | 2212 |  | -100 % | extracted core | fail |
+| pad_short_static | at least 1311 us | 2997 | 2997 | 2997 |  | 129 % | extracted core | pass |
+| period_deviation | at most 1 % | 0.006641 | 0.003554 | 0.008995 |  | 99 % | extracted core | pass |
+| linearity_deviation | at most 1 % | 0.03354 | 0.03113 | 0.02664 |  | 97 % | extracted core | pass |
+| ladder_deviation | at most 1 % | 0.0348 | 0.01509 | 0.02377 |  | 97 % | extracted core | pass |
+| ladder_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.01827 to 0.04223 | 96 % | extracted core | pass |
+| settling_deviation | at most 1 % | 0.01256 | 0.01584 | 0.01575 |  | 98 % | extracted core | pass |
+| supply_deviation | at most 1 % | 0.007749 | 0.01383 | 0.01062 |  | 99 % | extracted core | pass |
+| supply_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.006073 to 0.06773 | 93 % | extracted core | pass |
+| isupply_deviation | at most 1 % | 0.02485 |  |  |  | 98 % | extracted core | pass |
+| linearity_wide_deviation | at most 1 % | 0.04157 |  |  |  | 96 % | extracted core | pass |
+| array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
+| array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
+| array_switch_idle_leakage | at most 0.2 nA | 1.481e-05 | 5.296e-06 | 0.005031 |  | 97 % | schematic | pass |
+| vco_top | at least 6.5 MHz | 23.47 | 9.797 | 35 |  | 51 % | extracted core | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted core | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6185 | 0.6442 | 0.6006 |  | 40 % | extracted core | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 13.06 | 13.09 | 14.13 |  | 48 % | extracted core | pass |
+| phase_gap | at least 2 ns | 3.576 | 3.625 | 3.971 |  | 79 % | extracted core | pass |
+| transfer_phase | at least 130 ns | 133.3 | 132.6 | 131.6 |  | 1 % | extracted core | pass |
+| transfer_settling | at most 0.5 mV | 0.097 | 0.185 | 0.069 |  | 63 % | extracted core | pass |
 
 ### Drawn core (signoff/lapperiod_core.toml)
 
-{TABLE_CORE}
+<!-- made by scripts/results_table.py signoff/lapperiod_core.toml build/signoff/lapperiod_core -->
+| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
+| mux_resistance | at most 150 ohm | 86.66 | 103.3 | 79.97 |  | 31 % | extracted core | pass |
+| mux_resistance_change | at most 50 ohm | 26.73 | 38.39 | 19.91 |  | 23 % | extracted core | pass |
+| mux_tap_resistance | at most 150 ohm | 118.3 | 121.7 | 115 |  | 19 % | extracted core | pass |
+| mux_leakage | at most 20 pA | 0.06981 | 0.06379 | 8.873 |  | 56 % | extracted core | pass |
+| mux_leakage_sum | at most 20 pA | 0.06981 | 0.06379 | 8.873 |  | 56 % | extracted core | pass |
+| mux_leakage_ladder | at most 20 pA | 0.05114 | 0.04627 | 1.984 |  | 90 % | extracted core | pass |
+| mux_leakage_pad | at most 20 pA | 0.02661 | 0.01862 | 0.7934 |  | 96 % | extracted core | pass |
 
-The drawn core passes Magic and KLayout DRC with zero errors and matches its schematics in LVS. The cells measure {AREAS}. The supply current row holds the analog part only and stays open until the counter's synthesized netlist runs in its bench.
+The drawn core passes Magic and KLayout DRC with zero errors and matches its schematics in LVS. The cells measure lp_sc 2053 um2, lp_ladder 9894 um2, lp_divider 11035 um2, lp_integrator 66258 um2, lp_mux 8905 um2. The supply current row holds the analog part only and stays open until the counter's synthesized netlist runs in its bench.
 
 ![Drawn core: lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder](doc/core_layout.png)
 
@@ -56,9 +110,9 @@ The array switch belongs to the sensor chip. The converter's figures hold only w
 
 | Condition | Limit | Fixture switch |
 |---|---|---|
-| On-resistance at ss, 1.62 V and -20 C | under 150 ohm | {ARRAY_RON} ohm |
-| Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | {ARRAY_CHANGE} ohm |
-| Off leakage of all idle columns of a row into the pad, at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | {IDLE_LEAK} nA for seven columns |
+| On-resistance at ss, 1.62 V and -20 C | under 150 ohm | 101 ohm |
+| Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm |
+| Off leakage of all idle columns of a row into the pad, at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.005 nA for seven columns |
 
 A pfet_01v8 of L 0.15 um leaks about 68 nA a column there, which made linearity 16.9 % of reading at fast_hot.
 

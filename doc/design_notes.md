@@ -19,7 +19,23 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-The whole `signoff run` in CI (clean clone of commit d2238eb, 8 cores, empty HOME) took 1803 s of wall time and 184 CPU minutes, and `.ci/run` took 30 min 3 s in all. That run stopped after sign-off, because linearity and supply at fast_hot were not yet on the pending list, so pytest did not run in it; the tests pass on their own (`make pytest`, 32 passed). The CPU time of each bench at tt, from `signoff sim` runs with reltol 1e-4 on this machine, was about 195 s for period, 80 s for vco, 5 s for stability, 3 s for noise, 4 s for startup and 2 s for mux. The other converter benches scale with their simulated time (period simulates 105 us), and the ladder bench runs ten mismatch samples at tt.
+`.ci/run` in a clean clone of commit e600ab7 (8 cores, empty HOME) took 43 min 43 s in all, and `signoff run signoff/lapperiod.toml` 2529 s of it. That is within the 45 minutes allowed but over the 30 minute aim. The ten ladder samples, the ten supply samples and the wide linearity bench, which starts late in the run and takes about half an hour on its own, set the length. The table gives each simulation's wall time in seconds in that run, from `python3 scripts/run_times.py build/signoff/lapperiod`. With eight simulations on eight cores, wall time is close to CPU time.
+
+| Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
+|---|---|---|---|---|
+| array_switch | 0 | 0 | 0 |  |
+| isupply | 391 |  |  |  |
+| ladder | 580 | 493 | 727 | 10 runs, 565 to 696 |
+| linearity | 1022 | 932 | 1045 |  |
+| linearity_wide | 999 |  |  |  |
+| noise | 2 | 3 |  |  |
+| open_sensor | 187 | 171 | 175 |  |
+| period | 202 | 182 | 219 |  |
+| settling | 444 | 390 | 454 |  |
+| stability | 8 | 9 | 8 |  |
+| startup | 3 | 3 | 3 |  |
+| supply | 325 | 277 | 324 | 10 runs, 277 to 356 |
+| vco | 131 | 106 | 138 |  |
 
 ## Corner crossings
 
