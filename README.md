@@ -134,7 +134,7 @@ Hold en low until vdd is valid. When en rises, the bias starts, the integrator s
 
 Pulse en low at every change of the array column. The counter waits 16384 reference cycles after en rises, so a window is never counted while the loop is still slewing to the new sensor. Without that pulse, a window that opens just after a step from 100 kOhm to 1 MOhm is estimated to read about 7 % low, because the loop is still slewing toward the new sensor.
 
-An open sensor or a pad shorted to vss leaves no sensor current to balance the packets, so the loop holds vctl where the oscillator has stopped and out stays static. The open_sensor bench shows out static at every corner for longer than the counter's window time-out of 65535 cycles at 50 MHz. The counter, once built, must then report full scale with overflow set from a time-out that starts while it waits for the opening edge, because a stopped oscillator gives no edge at all.
+An open sensor or a pad shorted to vss leaves no sensor current to balance the packets, so the loop holds vctl where the oscillator has stopped and out stays static. In the open_sensor bench the pad shorted to vss keeps out static for the whole 3 ms run at every corner. With an open sensor, out gave its last edge 790 us after en at fast_hot, and at tt one more edge about 3 ms after en, so at the upper rail of vctl the oscillator crawls with gaps of milliseconds rather than stopping. Each gap is longer than the counter's window time-out of 65535 cycles at 50 MHz, but the bench's row measures the time from the last edge to the end of the run and stands open in signoff/pending. The counter, once built, must then report full scale with overflow set from a time-out that starts while it waits for the opening edge, because a stopped oscillator gives no edge at all.
 
 ## Cells
 

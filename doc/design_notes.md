@@ -153,6 +153,8 @@ With 30 mismatch samples at tt, the stability bench reads an integrator offset o
 
 ## Open problems
 
+With an open sensor the oscillator does not stop at the upper rail of vctl. It slows down over its last cycles, giving edges at 38, 121 and 788 us after en at fast_hot (a 6 ms scratch run showed none after that), and at tt one more edge about 3 ms after en in the CI run. The open_sensor_static row measures the time from the last edge to the end of the run, so it depends on the run length and read 2.6 us at tt. It stands in signoff/pending until the figure becomes the longest interval without an edge.
+
 The corner crossings in runs/crossings.md were run before the integrator's second stage was widened, when the phase margin read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low. With the twenty-unit stage, the stability bench reads 68.2 to 79.3 degrees over the five crossings (`signoff sim runs/crossings.toml stability` on the extracted core). The other benches were not rerun at the crossings after that change.
 
 The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see above), and the supply row with mismatch holds at 0.109 % against 0.2 %.
