@@ -97,16 +97,17 @@ def table(config, run):
         records = values.get(name, [])
         by_corner = {record["where"]: record for record in records}
         cells = [f"{float(by_corner[c]['value']):.4g}" if c in by_corner else "" for c in CORNERS]
-        samples = [float(r["value"]) for r in records if "sample" in r["where"]]
         mismatch = ""
-        if samples:
-            mismatch = f"{len(samples)} samples, {min(samples):.4g} to {max(samples):.4g}"
-            if row.get("statistic"):
-                mismatch += f", {row['statistic']} per the status"
+        mismatched = [r for r in records if "sample" in r["where"]]
+        if mismatched:
+            numbers = [float(r["value"]) for r in mismatched]
+            # a statistic row gives the band about the mean, not the samples
+            label = mismatched[0]["where"] if row.get("statistic") else f"{len(numbers)} samples"
+            mismatch = f"{label}, {min(numbers):.4g} to {max(numbers):.4g}"
         bench = row["figure"].split(".")[0]
         origin = source(decks[bench], drawn) if bench in decks else ""
         worst = None
-        status = "not run"
+        status = "printed, gates nothing" if row.get("stretch") else "not run"
         if item:
             status = item["status"]
             number = re.match(r"\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)", item["text"])

@@ -34,7 +34,7 @@ The project needs these tools on PATH. Python packages are installed by `make` w
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit e600ab7 with an empty HOME on 8 cores, 43 min 43 s (SIGNOFF FAIL on open_sensor_static at tt, which now stands in signoff/pending, and SIGNOFF PASS on the core)). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The table cells of rows with mismatch samples give the samples; the ladder ratio row is judged on 3 sigma about the mean. The model is not built yet, so no figure comes from it.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit e600ab7 with an empty HOME on 8 cores, 43 min 43 s (SIGNOFF FAIL on open_sensor_static at tt, which now stands in signoff/pending, and SIGNOFF PASS on the core)). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges. The model is not built yet, so no figure comes from it.
 
 The tables are made by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from the run's spec/values.csv and report.json.
 
@@ -47,7 +47,7 @@ The tables are made by `python3 scripts/results_table.py CONFIG build/signoff/NA
 | period_corners | at most 15 % | 0.3867 | 12.54 | 11.06 |  | 16 % | extracted core | pass |
 | output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted core | pass |
 | linearity | at most 0.5 % of reading | 0.04943 | 0.04619 | 0.01272 |  | 90 % | extracted core | pass |
-| ladder_ratio | at most 1.5 % (3 sigma) |  |  |  | 10 samples at tt, 3 sigma 0.361 % | 76 % | extracted core | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, -0.06441 to 0.3608 | 76 % | extracted core | pass |
 | noise | at most 0.02 % rms | 0.002291 | 0.002427 |  |  | 88 % | extracted core | pass |
 | settling | at most 200 us | 28.45 | 25.86 | 24.22 |  | 86 % | extracted core | pass |
 | supply | at most 0.2 % | 0.02711 | 0.03357 | 0.01749 |  | 83 % | extracted core | pass |
@@ -56,7 +56,7 @@ The tables are made by `python3 scripts/results_table.py CONFIG build/signoff/NA
 | startup_current | at least 0.5 uA | 0.9728 | 0.7246 | 1.374 |  | 45 % | schematic | pass |
 | supply_current | at most 90 uA | 40.39 |  |  |  | 55 % | extracted core | pass |
 | model | at most 0.5 % |  |  |  |  |  |  | fail |
-| linearity_wide (stretch) | at most 0.5 % of reading | 0.1194 |  |  |  | 76 % | extracted core | printed, gates nothing |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.1194 |  |  |  |  | extracted core | printed, gates nothing |
 | logic_bench | at most 0 |  |  |  |  |  |  | fail |
 | reset_test | at most 0 |  |  |  |  |  |  | fail |
 | flow_setup | at least 0 ns |  |  |  |  |  |  | fail |
