@@ -22,7 +22,7 @@ signoff: setup layout
 pytest: setup
 	@$(PYTHON) -m pytest -q tests
 
-test: signoff pytest
+test: pytest signoff
 
 sweep: setup layout
 	@scripts/sweep.sh

@@ -3,7 +3,7 @@ lapperiod ladder taps in turn
 .include $ROOT/benches/fixture.spice
 
 * tap windows, each switched break-before-make
-.param t1=31u t2=64u t3=108u
+.param t1=23u t2=49u t3=85.5u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -30,12 +30,12 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 162u
+tran 2n 139.5u
 
 * count periods at the end of each window
 compose window_key values 100e3 200e3 400e3 800e3
-compose window_start values 24u 52u 90u 138u
-compose window_end values 31u 64u 108u 162u
+compose window_start values 17u 37u 67u 113.5u
+compose window_end values 23u 49u 85.5u 139.5u
 compose periods values 8 8 6 4
 .include $ROOT/benches/windows.ctl
 .endc

@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 1 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=55u t2=100u t3=160u
+.param t1=22.5u t2=47u t3=87.5u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -32,13 +32,13 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 240u
+tran 2n 152u
 
 * count periods at the end of each window
 compose window_key values 100e3 200e3 500e3 1e6
-compose window_start values 40u 78u 130u 200u
-compose window_end values 55u 100u 160u 240u
-compose periods values 16 16 8 5
+compose window_start values 17u 36.5u 67u 117.5u
+compose window_end values 22.5u 47u 87.5u 152u
+compose periods values 8 8 6 5
 .include $ROOT/benches/windows.ctl
 .endc
 .end

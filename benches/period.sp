@@ -20,13 +20,13 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 72u
+tran 2n 59.5u
 
-* count the last 20 output periods
+* count 16 output periods once settled
 compose window_key values 300e3
-compose window_start values 32u
-compose window_end values 72u
-compose periods values 20
+compose window_start values 30u
+compose window_end values 59.5u
+compose periods values 16
 .include $ROOT/benches/windows.ctl
 
 * mean period and gain

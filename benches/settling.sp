@@ -2,8 +2,8 @@ lapperiod settling from 100 kOhm to 1 MOhm
 .include $ROOT/cells/lapperiod.spice
 .include $ROOT/benches/fixture.spice
 
-* step at 30 us, break-before-make
-.param tstep=30u
+* step at 18 us, break-before-make
+.param tstep=18u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -26,15 +26,15 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 150u
+tran 2n 130u
 let half = v(vdd)[0] / 2
 
-* write every rising edge of out from 20 us on
+* write every rising edge of out from 12 us on
 let edge = 1
 let previous = 0
 let t_edge = -1
 while edge < 400
-  meas tran t_edge when v(out)=$&half rise=$&edge from=20u
+  meas tran t_edge when v(out)=$&half rise=$&edge from=12u
   if t_edge <= previous
     break
   end
