@@ -37,6 +37,8 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 | supply | 325 | 277 | 324 | 10 runs, 277 to 356 |
 | vco | 131 | 106 | 138 |  |
 
+The waits and windows of the converter benches were then cut to what each figure needs. A scratch deck that wrote every rising edge of out after en at 100 kOhm (extracted core, `signoff sim` at tt and slow_cold) showed the period within 0.02 % of its final value 11 us after en at tt and 14.5 us after en at slow_cold, so the first windows at 100 kOhm now open at 17 us. At 300 kOhm and slow_cold a window opened at 24 us still held a first period 0.1 % long, so the period and supply benches keep their 30 us start. Windows hold 8 periods where they held 12 to 20, and each is sized for periods 15 % long, or 30 % on the ladder, whose units follow the resistor corner. At slow_cold the shortened ladder read 0.1694 % (270 s), supply 0.0348 % (174 s), settling 26.8 us (214 s) and linearity 0.0501 % of reading (362 s), against 0.1694 %, 0.0336 %, 25.9 us and 0.0462 % with the old windows in the CI run of e600ab7. In every window of those runs, the mean of the first half of the periods and that of the second half differ by less than 0.02 %.
+
 ## Corner crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow (`make crossings`, results in runs/crossings.md, started from commit 63bc3d1 with the core extracted and the integrator's second stage at 14 units). The worst figure of each bench over the five crossings is below.
