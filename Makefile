@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout demo signoff pytest test sweep crossings clean
+.PHONY: all setup layout demo logic signoff pytest test sweep crossings clean
 
 all: test
 
@@ -15,6 +15,10 @@ layout: setup
 
 demo: setup layout
 	@signoff sim signoff/lapperiod.toml period --corner tt
+
+logic: setup
+	@scripts/logic_bench.sh logic
+	@scripts/logic_bench.sh reset
 
 signoff: setup layout
 	@scripts/signoff_all.sh $(CONFIGS)

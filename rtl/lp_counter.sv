@@ -85,16 +85,33 @@ module lp_counter (
   wire [15:0] result = timeout ? FULL_SCALE : timer;
 
   // ratio of the reported tap to the last one within 2.00 +- 1.5 %
-  // The check runs in the cycle after the report, on the new count and a
-  // copy of the last one in limit, so that it does not toggle with timer.
-  // The allowance for 0.03 c is c/32 - c/1024 - c/4096 (0.030029 c), each
-  // term rounded down, so no multiplier or divider is needed.
-  wire [10:0] allowance = limit[15:5] - {5'b0, limit[15:10]} - {7'b0, limit[15:12]};
-  wire [17:0] deviation = {2'b00, count} - {1'b0, limit, 1'b0};
-  wire        far_off   = deviation[17] ? !(&deviation[16:11]) || deviation[10:0] == '0
-                                        : |deviation[16:11];
-  wire [10:0] magnitude = deviation[17] ? -deviation[10:0] : deviation[10:0];
-  wire        ratio_ok  = !far_off && magnitude <= allowance;
+  // The new count n and a copy c of the last one in limit are judged bit by
+  // bit in the first 19 cycles of the next wait, LSB first, to save area:
+  // both n - 2c + a and 2c + a - n must not be negative. The allowance a
+  // for 0.03 c is c/32 - c/1024 - c/4096 (0.030029 c), each term rounded down.
+  // limit shifts right once a cycle meanwhile, so c's bits sit at fixed taps.
+  localparam logic [4:0] LAST_BIT = 5'd18;
+
+  logic       judging;
+  logic       shifted_out;   // bit i - 1 of c
+  logic [1:0] carry_allowance, carry_low, carry_high;
+
+  // hold the bit select still outside the check to save power
+  wire [4:0] bit_index = timer[4:0] & {5{judging}};
+  wire       first_bit = bit_index == 5'd0;
+  wire       judge_end = judging && bit_index == LAST_BIT;
+  wire       new_bit   = !bit_index[4] && count[bit_index[3:0]];
+
+  // a, then n - 2c + a and 2c + a - n
+  wire [2:0] sum_allowance = limit[5] + !limit[10] + !limit[12]
+                             + (first_bit ? 2'd2 : carry_allowance);
+  wire       allowance_bit = sum_allowance[0];
+  wire       old_bit  = !first_bit && shifted_out;
+  wire [2:0] sum_low  = new_bit + !old_bit + allowance_bit
+                        + (first_bit ? 2'd1 : carry_low);
+  wire [2:0] sum_high = !new_bit + old_bit + allowance_bit
+                        + (first_bit ? 2'd1 : carry_high);
+  wire       ratio_ok = !sum_low[0] && !sum_high[0];
 
   wire pass_now = !overflow && (tap == 2'b00 || (pass_so_far && ratio_ok));
 
@@ -109,79 +126,114 @@ module lp_counter (
     else
       timer <= timer + 16'd1;
 
-  // clock gate for everything else
-  wire gate_enable = restart | settle_end | (rise & measuring) | timeout | valid;
-  logic gated_clk;
+  // clock gates, one for each group of registers that loads together
+  wire load_count   = report;
+  wire load_limit   = settle_end | open_edge | report | judging;
+  wire load_edges   = open_edge | (phase == WINDOW & rise);
+  wire load_control = restart | settle_end | open_edge | report | valid | judge_end;
+  logic count_clk, limit_clk, edges_clk, judge_clk, control_clk;
 
-  lp_clock_gate gate (
-    .clk    (clk_ref),
-    .enable (gate_enable),
-    .gclk   (gated_clk)
-  );
+  lp_clock_gate count_gate   (.clk(clk_ref), .enable(load_count),   .gclk(count_clk));
+  lp_clock_gate limit_gate   (.clk(clk_ref), .enable(load_limit),   .gclk(limit_clk));
+  lp_clock_gate edges_gate   (.clk(clk_ref), .enable(load_edges),   .gclk(edges_clk));
+  lp_clock_gate judge_gate   (.clk(clk_ref), .enable(judging),      .gclk(judge_clk));
+  lp_clock_gate control_gate (.clk(clk_ref), .enable(load_control), .gclk(control_clk));
 
-  always_ff @(posedge gated_clk or negedge reset_n)
+  // reported count
+  always_ff @(posedge count_clk or negedge reset_n)
+    if (!reset_n) begin
+      count    <= '0;
+      overflow <= 1'b0;
+      tap      <= 2'b00;
+    end else begin
+      count    <= result;
+      overflow <= timeout;
+      tap      <= testing ? {tap_code[1], ^tap_code} : 2'b00;
+    end
+
+  // time-out limit, or the last count while it is judged
+  always_ff @(posedge limit_clk or negedge reset_n)
+    if (!reset_n)
+      limit <= FULL_SCALE;
+    else if (judging)
+      limit <= {1'b0, limit[15:1]};
+    else if (open_edge)
+      limit <= ~timer;
+    else if (report && testing)
+      limit <= count;
+    else
+      limit <= FULL_SCALE;
+
+  // output edges in the window
+  always_ff @(posedge edges_clk or negedge reset_n)
+    if (!reset_n)
+      edges <= '0;
+    else if (open_edge)
+      edges <= '0;
+    else
+      edges <= edges + 6'd1;
+
+  // carries of the ratio check
+  always_ff @(posedge judge_clk or negedge reset_n)
+    if (!reset_n) begin
+      shifted_out     <= 1'b0;
+      carry_allowance <= '0;
+      carry_low       <= '0;
+      carry_high      <= '0;
+    end else begin
+      shifted_out     <= limit[0];
+      carry_allowance <= sum_allowance[2:1];
+      carry_low       <= sum_low[2:1];
+      carry_high      <= sum_high[2:1];
+    end
+
+  // phase, self-test and flags
+  always_ff @(posedge control_clk or negedge reset_n)
     if (!reset_n) begin
       phase       <= SETTLE;
       testing     <= 1'b0;
       tap_code    <= 2'b00;
-      edges       <= '0;
-      limit       <= FULL_SCALE;
       pass_so_far <= 1'b0;
-      count       <= '0;
+      judging     <= 1'b0;
       valid       <= 1'b0;
-      tap         <= 2'b00;
-      overflow    <= 1'b0;
       st_done     <= 1'b0;
       st_pass     <= 1'b0;
     end else begin
-      valid <= 1'b0;
+      valid <= report;
 
       if (restart) begin
         // enter or leave the self-test with a fresh wait
         phase    <= SETTLE;
         testing  <= test_start;
         tap_code <= 2'b00;
+        judging  <= 1'b0;
         st_done  <= 1'b0;
         st_pass  <= 1'b0;
       end else begin
-        if (settle_end) begin
+        if (settle_end)
           phase <= ARM;
-          limit <= FULL_SCALE;
-        end
 
-        if (open_edge) begin
+        if (open_edge)
           phase <= WINDOW;
-          limit <= ~timer;
-          edges <= '0;
-        end
-
-        if (phase == WINDOW && rise && !report)
-          edges <= edges + 6'd1;
 
         if (report) begin
-          count    <= result;
-          overflow <= timeout;
-          valid    <= 1'b1;
-          tap      <= testing ? {tap_code[1], ^tap_code} : 2'b00;
-          limit    <= FULL_SCALE;
-          phase    <= ARM;
+          phase <= ARM;
 
-          // step the self-test to the next tap, keep the last count
+          // step the self-test to the next tap, judge this count
           if (testing) begin
-            limit    <= count;
-            phase    <= SETTLE;
-            tap_code <= {tap_code[0], ~tap_code[1]};
-            if (tap_code == LAST_TAP) begin
-              phase    <= DONE;
-              tap_code <= LAST_TAP;
-            end
+            phase   <= SETTLE;
+            judging <= 1'b1;
+            if (tap_code != LAST_TAP)
+              tap_code <= {tap_code[0], ~tap_code[1]};
           end
         end
 
-        // judge the self-test count reported in the last cycle
-        if (valid && testing) begin
+        // finish after the last tap
+        if (judge_end) begin
+          judging     <= 1'b0;
           pass_so_far <= pass_now;
-          if (phase == DONE) begin
+          if (tap == 2'b11) begin
+            phase   <= DONE;
             st_done <= 1'b1;
             st_pass <= pass_now;
           end

@@ -16,6 +16,7 @@ done
 packages=()
 command -v make >/dev/null || packages+=(make)
 command -v python3 >/dev/null || packages+=(python3)
+command -v iverilog >/dev/null || packages+=(iverilog)
 if [ "${#packages[@]}" -gt 0 ]; then
   echo "setup: installing ${packages[*]}"
   apt-get update -qq

@@ -224,7 +224,11 @@ module lp_counter_tb;
       if (k < 4 && st_done !== 1'b0)
         fail($sformatf("%s: st_done before the last tap", name));
     end
-    repeat (3) @(negedge clk_ref);
+    // the ratio check takes 19 cycles after the last count
+    repeat (17) @(negedge clk_ref);
+    if (st_done !== 1'b0)
+      fail($sformatf("%s: st_done early", name));
+    repeat (4) @(negedge clk_ref);
     $display("      %s: st_done %b st_pass %b", name, st_done, st_pass);
     if (st_done !== 1'b1 || st_pass !== want_pass)
       fail($sformatf("%s: st_done %b st_pass %b, expected 1 %b", name, st_done, st_pass, want_pass));
