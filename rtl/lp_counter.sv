@@ -68,6 +68,8 @@ module lp_counter (
   logic [5:0]  edges;
   logic [15:0] limit;
   logic        pass_so_far;
+
+  // running count, the only wide register clocked every cycle
   logic [15:0] timer;
 
   // mode changes and window events
@@ -115,7 +117,7 @@ module lp_counter (
 
   wire pass_now = !overflow && (tap == 2'b00 || (pass_so_far && ratio_ok));
 
-  // running count, clocked every cycle
+  // restart, hold or advance the running count
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n)
       timer <= '0;
