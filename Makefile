@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup layout demo logic signoff pytest test sweep crossings clean
+.PHONY: all setup layout demo logic signoff pytest test sweep crossings model-sweep model-records clean
 
 all: test
 
@@ -33,6 +33,12 @@ sweep: setup layout
 
 crossings: setup layout
 	@scripts/crossings.sh
+
+model-sweep: setup layout
+	@$(PYTHON) scripts/model_runs.py sweep
+
+model-records: setup layout
+	@$(PYTHON) scripts/model_runs.py records
 
 clean:
 	rm -rf build

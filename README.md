@@ -34,7 +34,7 @@ The project needs these tools on PATH. Python packages are installed by `make` w
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit e600ab7 with an empty HOME on 8 cores, 43 min 43 s (SIGNOFF FAIL on open_sensor_static at tt, which now stands in signoff/pending, and SIGNOFF PASS on the core)). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges. The model is not built yet, so no figure comes from it.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit e600ab7 with an empty HOME on 8 cores, 43 min 43 s (SIGNOFF FAIL on open_sensor_static at tt, which now stands in signoff/pending, and SIGNOFF PASS on the core)). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. Rows marked fail stand in signoff/pending with their reason. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges. The model bench and the divider bench were added after that run, so their rows are not in the tables yet. The model's figures from `signoff sim` at each corner are in doc/design_notes.md, section Offset R0 and the model.
 
 The tables are made by `python3 scripts/results_table.py CONFIG build/signoff/NAME` from the run's spec/values.csv and report.json.
 
@@ -155,9 +155,10 @@ An open sensor or a pad shorted to vss leaves no sensor current to balance the p
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
 | layout/ | core.py, the klayout.db script that draws the core into build/gds (`make layout`) |
-| benches/ | ngspice decks, the sensor fixture and the window measurement |
+| benches/ | ngspice decks, the sensor fixture and the window measurement, and in benches/model/ the model bench's block decks and its Icarus testbench |
+| rtl/ | lp_model.sv, the real-number SystemVerilog model of the converter, with its parameters taken from block simulations by the model bench |
 | scripts/ | measurement code (window periods, best-fit line, ladder ratio, settling, window noise), the sweep, crossing and convergence runs, the results table and the CI helpers |
 | tests/ | pytest tests of the measurement code, and the planted faults in tests/faults |
 | signoff/ | both configurations, the locked limits and the pending list |
-| runs/ | recorded runs outside CI: the sensor sweep (`make sweep`), the corner crossings (`make crossings`) and the convergence check of the integration method |
+| runs/ | recorded runs outside CI: the sensor sweep (`make sweep`), the corner crossings (`make crossings`), the convergence check of the integration method, and the model's sweep and long records (`make model-sweep`, `make model-records`) |
 | doc/ | design review, design notes, layout picture |

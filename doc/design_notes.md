@@ -55,6 +55,52 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 
 Two cases gave no figure at first. The mux bench's operating point failed at ss, 1.62 V and 85 C with gmin at 1e-15, and with 1e-14 it reads 104.9 ohm and 1.6 pA into sum there. The ladder bench's windows were too short at tt with res and cap high, where the period is 14 % long, and with the windows of the committed deck (162 us) it reads 0.042 %. Both fixes are in the benches, and both cases were rerun once with `signoff sim runs/crossings.toml`.
 
+## Offset R0 and the model
+
+The plan's offset R0 = R_array + R_gate - 1 / (2 pi GBW Ci) gives about -0.9 kOhm at tt with the measured switches, GBW and Ci, while the converter's best-fit intercept reads +419 ohm (linearity bench, extracted core). The plan's equation misses the integrator's tracking error at the end of the transfer phase.
+
+The sensor current follows the mean of sum over a cycle, and the packet follows sum at the moment the transfer phase ends. With delta the mean deviation of sum from vcm, epsilon its deviation at the end of the transfer phase and Vos the integrator's offset, charge balance gives
+
+    T_osc = Csw (vcm + epsilon) (R + R_array + R_gate) / (VDD - vcm - delta)
+
+This is the plan's equation with R0 = R_array + R_gate + R_loop, where to first order
+
+    R_loop = (R + R_array + R_gate) [ (epsilon - Vos) / vcm + (delta - Vos) / (VDD - vcm) ]
+
+and Vos stays a separate term, as in lp_model. During the transfer phase the integrator ramps vctl at I / Ci, which takes an input error of I / (2 pi GBW Ci). Sum is still that far above vcm when the transfer phase ends, so Csw takes a little more charge. Because I = (VDD - vcm) / R, the extra charge scales with 1/R and adds a constant to R0:
+
+    R_end = (1 - a) / a / (2 pi GBW Ci) = 1 / (4 pi GBW Ci)
+
+The same tracking error also lifts the mean of sum. For a one-pole amplifier that lift cancels the recovery of the packet's dip (the plan's -1 / (2 pi GBW Ci)) exactly, because vctl ends each cycle where it began. The block simulation shows a small net mean deviation instead, so the mean term is taken from it and not from the formula.
+
+The figures below come from the model bench (`signoff sim signoff/lapperiod.toml model --corner CORNER`, extracted core, lp_bias and lp_vco as schematic). Epsilon and delta are read from the loop record, in which lp_integrator, lp_sc, lp_mux, lp_ladder, lp_divider and lp_bias run with the bench's pad and column at 300 kOhm while lp_vco runs open loop from a fixed vctl at the loop's frequency. GBW and Ci come from an AC run of the integrator with its summing-node load, and Vos from its operating point.
+
+| Term (ohm) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| R_array + R_gate | 150.5 | 204.6 | 129.3 |
+| End of transfer phase, simulated | 522.8 | 618.1 | 447.4 |
+| End of transfer phase, 1 / (4 pi GBW Ci) | 516.3 | 610.2 | 442.6 |
+| Mean of sum, simulated | -269.8 | -306.9 | -203.3 |
+| R0 | 403.3 | 515.5 | 373.2 |
+| Converter's best-fit intercept (linearity bench) | +419 | +552 | +375 |
+
+The end-of-transfer term agrees with its formula within 1.3 %. The mean term is negative, so the dip's recovery outweighs the tracking part of the mean by about half a millivolt. R0 is never fitted to the converter. The intercepts are listed only as a check.
+
+### Model parameters
+
+The model bench (scripts/model_bench.py, decks in benches/model/) takes each parameter of lp_model from a block simulation at the corner that it runs at, then runs lp_model in Icarus at 300 kOhm over 64 output periods after 40 of settling, and the converter on transistors over 16 periods from 26 us.
+
+| Parameter | Source |
+|---|---|
+| RATIO, R_UNIT | operating point of lp_divider (benches/divider.sp, also the divider bench) |
+| R_GATE, R_TAP, R_ARRAY | pad gate and tap switch of lp_mux at vcm with two test currents, array switch of the bench column at the sensor current |
+| CSW | charge of one cycle in the loop record (sensor current times the cycle, plus Ci times the drift of vctl) over vcm + epsilon |
+| R_LOOP | epsilon, delta and Vos as above |
+| VOS, GBW, Ci, beta | AC run and operating point of lp_integrator with its summing-node load |
+| ALPHA, F_TOP | lp_vco with lp_sc at the balance frequency, (Q / Ci) x d ln f / d vctl, and the frequency at vctl = 0.25 V |
+
+Csw is taken from the loop record, where the integrator holds sum. Read with sum held by a 10 nF capacitor in the oscillator's short search runs, it came out between 0.02 % lower and 0.17 % higher, and it only serves there to find the balance frequency. The model read 1.50584, 1.68804 and 1.33416 us against 1.50581, 1.68806 and 1.33411 us on transistors at tt, slow_cold and fast_hot, an error of 0.0021 %, 0.0011 % and 0.0036 %.
+
 ## Design failures
 
 ### Divider tap at a third of the supply
