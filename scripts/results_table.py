@@ -11,6 +11,14 @@ from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
+# command benches say in their own script what they simulate
+COMMAND_SOURCES = {
+    "model": "model against extracted core",
+    "logic": "RTL around the model",
+    "reset": "RTL",
+    "flow": "routed counter",
+}
+
 
 class TableError(Exception):
     pass
@@ -25,7 +33,7 @@ def read_config(config):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise TableError(f"{path}: {error}")
         rows = data.get("spec", []) + rows
-        decks.update({bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])})
+        decks.update({bench["name"]: bench.get("deck") for bench in data.get("bench", [])})
         library = data.get("library", {})
         if library.get("layout"):
             drawn.update(library.get("cells", []))
@@ -35,8 +43,12 @@ def read_config(config):
     return rows, decks, drawn
 
 
-def source(deck, drawn):
+def source(bench, deck, drawn):
     """extracted where the bench's deck holds a drawn cell, directly or through the top level"""
+    if deck is None:
+        if bench not in COMMAND_SOURCES:
+            raise TableError(f"command bench {bench} has no source")
+        return COMMAND_SOURCES[bench]
     try:
         text = Path(deck).read_text()
     except OSError as error:
@@ -105,7 +117,7 @@ def table(config, run):
             label = mismatched[0]["where"] if row.get("statistic") else f"{len(numbers)} samples"
             mismatch = f"{label}, {min(numbers):.4g} to {max(numbers):.4g}"
         bench = row["figure"].split(".")[0]
-        origin = source(decks[bench], drawn) if bench in decks else ""
+        origin = source(bench, decks[bench], drawn) if bench in decks else ""
         worst = None
         status = "printed, gates nothing" if row.get("stretch") else "not run"
         if item:
@@ -122,15 +134,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="markdown results table from a sign-off run")
     parser.add_argument("config", help="signoff configuration, for example signoff/lapperiod.toml")
     parser.add_argument("run", help="run folder, for example build/signoff/lapperiod")
+    parser.add_argument("--into", action="append", default=[],
+                        help="markdown file whose table under the same marker line is replaced")
     args = parser.parse_args(argv)
     try:
         lines = table(args.config, args.run)
     except TableError as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1
-    print(f"<!-- made by scripts/results_table.py {args.config} {args.run} -->")
-    print("\n".join(lines))
+    marker = f"<!-- made by scripts/results_table.py {args.config} {args.run} -->"
+    if not args.into:
+        print(marker)
+        print("\n".join(lines))
+    for path in args.into:
+        try:
+            replace_table(Path(path), marker, lines)
+        except (OSError, TableError) as error:
+            print(f"results_table: {path}: {error}", file=sys.stderr)
+            return 1
+        print(f"results_table: replaced the table in {path}")
     return 0
+
+
+def replace_table(path, marker, lines):
+    """swap the table that follows the marker line for new lines"""
+    text = path.read_text().split("\n")
+    if marker not in text:
+        raise TableError("no marker line")
+    start = text.index(marker) + 1
+    end = start
+    while end < len(text) and text[end].startswith("|"):
+        end += 1
+    if end == start:
+        raise TableError("no table under the marker line")
+    path.write_text("\n".join(text[:start] + lines + text[end:]))
 
 
 if __name__ == "__main__":
