@@ -2,8 +2,11 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIB_TT = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+COUNTER_PORTS = clk_ref en test_en out count valid tap overflow st_done st_pass sel
 
-.PHONY: all setup layout demo logic signoff pytest test sweep crossings model-sweep model-records clean
+.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records clean
 
 all: test
 
@@ -20,7 +23,34 @@ logic: setup
 	@scripts/logic_bench.sh logic
 	@scripts/logic_bench.sh reset
 
-signoff: setup layout
+# counter on the kit's cells for the supply current bench
+counter-netlist: build/lp_counter.spice
+
+build/lp_counter.v: rtl/lp_counter.sv | setup
+	@mkdir -p build
+	@echo "counter-netlist: synthesizing lp_counter on sky130_fd_sc_hd (tt)"
+	@yosys -q -l build/lp_counter.yosys.log -p " \
+	  read_liberty -lib $(LIB_TT); \
+	  read_slang -D SYNTHESIS --top lp_counter rtl/lp_counter.sv; \
+	  synth -top lp_counter -flatten; \
+	  dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; \
+	  abc -liberty $(LIB_TT) -dont_use *lpflow* -dont_use *probe*; \
+	  opt_clean; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean -purge; \
+	  check -assert; \
+	  tee -o build/lp_counter.stat stat -liberty $(LIB_TT); \
+	  write_verilog -noattr -noexpr -nohex -nodec $@"
+
+build/lp_counter.spice: build/lp_counter.v scripts/verilog_to_spice.py
+	@$(PYTHON) scripts/verilog_to_spice.py $< $(CELLS_HD)/spice/sky130_fd_sc_hd.spice $@ \
+	  --top lp_counter --ports "$(COUNTER_PORTS)"
+
+flow: setup
+	@flow/run.sh
+
+signoff: setup layout counter-netlist
 	@scripts/signoff_all.sh $(CONFIGS)
 
 pytest: setup

@@ -4,7 +4,7 @@ set -euo pipefail
 
 # check the machine's own tools
 missing=0
-for tool in signoff ngspice; do
+for tool in signoff ngspice yosys openroad; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
@@ -24,7 +24,7 @@ if [ "${#packages[@]}" -gt 0 ]; then
 fi
 
 # install Python packages
-for module in pytest klayout; do
+for module in pytest klayout matplotlib; do
   if ! python3 -c "import $module" 2>/dev/null; then
     echo "setup: installing $module"
     python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore "$module"

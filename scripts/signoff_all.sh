@@ -19,7 +19,7 @@ done
 
 # print the open items
 echo "signoff: pending items (signoff/pending)"
-if [ -f signoff/pending ]; then
+if [ -s signoff/pending ]; then
   cat signoff/pending
 else
   echo "none"

@@ -199,9 +199,19 @@ The same probe, in a copy of the project with the core extracted, read the summi
 
 With 30 mismatch samples at tt, the stability bench reads an integrator offset of 0.894 mV (1 sigma), 2.7 mV at 3 sigma, against the plan's budget of about 1 mV. The lvt mirror dominates it. The supply row with 10 mismatch samples still holds, with at most 0.109 % of period change against 0.2 % (supply bench at tt, extracted core), because the other supply terms are small in practice (0.030 % without mismatch at tt). The mirror was not resized. Four times its area at the same W/L halves its share, but its gate capacitance puts a pole-zero pair near 1 MHz, under the crossover, and the phase margin at fast_hot is only 61.2 degrees on the extracted core. Chopping in step with the toggle is not built either, because it adds switches at the amplifier's inputs and their charge injection to a loop that already meets its row.
 
-## Open problems
+### Open-sensor row read from the last edge
 
-With an open sensor the oscillator does not stop at the upper rail of vctl. It slows down over its last cycles, giving edges at 38, 121 and 788 us after en at fast_hot (a 6 ms scratch run showed none after that), and at tt one more edge about 3 ms after en in the CI run. The open_sensor_static row measures the time from the last edge to the end of the run, so it depends on the run length and read 2.6 us at tt. It stands in signoff/pending until the figure becomes the longest interval without an edge.
+With an open sensor the oscillator does not stop at the upper rail of vctl. It slows down over its last cycles, giving edges at 38, 121 and 788 us after en at fast_hot, and at tt one more edge about 3 ms after en in the CI run of e600ab7. The open_sensor_static row measured the time from the last edge to the end of the run, so it depended on the run length and read 2.6 us at tt. The bench now prints the longest interval without an out edge from en to the end of its 3 ms run, which is what the counter's time-out of 1311 us sees. With the extracted core it read 2995 us at tt, 2998 us at slow_cold and 2213 us at fast_hot with an open sensor, and at least 2997 us with the pad shorted to vss (`signoff sim` at each corner).
+
+### Counter over its cell budget
+
+The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells in 5243 um2 without fill and taps (flow bench), and Yosys alone maps it to 402 cells (`make counter-netlist`). About 340 of them are the counter without the self-test's ratio check. A ratio check in combinational logic took about 590 cells, so the check now runs bit by bit over the first 19 cycles of the wait after each tap, and st_done follows the last valid by those 19 cycles. The cell count was not cut further, because the counter's current, which the budget stands for, is 19.1 uA at tt against its 25 uA (isupply bench, `signoff sim` at tt).
+
+### Supply current bench in two decks
+
+The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the synthesized netlist at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count clock every cycle, which is the counter's normal load between reports.
+
+## Open problems
 
 The corner crossings in runs/crossings.md were run before the integrator's second stage was widened, when the phase margin read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low. With the twenty-unit stage, the stability bench reads 68.2 to 79.3 degrees over the five crossings (`signoff sim runs/crossings.toml stability` on the extracted core). The other benches were not rerun at the crossings after that change.
 
