@@ -6,7 +6,7 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 COUNTER_PORTS = clk_ref en test_en out count valid tap overflow st_done st_pass sel
 
-.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records clean
+.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records plots clean
 
 all: test
 
@@ -69,6 +69,11 @@ model-sweep: setup layout
 
 model-records: setup layout
 	@$(PYTHON) scripts/model_runs.py records
+
+# datasheet plots from the last sign-off run
+plots: setup layout
+	@$(PYTHON) scripts/plots.py build/signoff/lapperiod
+	@$(PYTHON) scripts/layout_png.py build/gds doc/core_layout.png
 
 clean:
 	rm -rf build
