@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 3 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=22.5u t2=54u t3=118.5u t4=212u
+.param t1=22.5u t2=54u t3=123.5u t4=236u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -35,12 +35,12 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 343u
+tran 2n 402u
 
 * count periods at the end of each window
 compose window_key values 100e3 300e3 1e6 2e6 3e6
-compose window_start values 17u 38.5u 84u 154.5u 257u
-compose window_end values 22.5u 54u 118.5u 212u 343u
+compose window_start values 17u 38.5u 89u 178.5u 316u
+compose window_end values 22.5u 54u 123.5u 236u 402u
 compose periods values 8 8 5 4 4
 .include $ROOT/benches/windows.ctl
 .endc
