@@ -6,8 +6,8 @@ stability and start-up at the worst corner with real loads, the logic's
 sequences, and the CPU time of the longest run. Each finding below shows a
 failing case in the plan as it stood. The plan was then fixed, and no limit
 was eased. The last column names the test or run that covers the finding. A
-figure there names its run and says that it comes from the schematic. A
-finding whose part is not built yet says so, and has not been run.
+figure there names its run and says whether it comes from the schematic,
+the extracted core, the RTL or the model.
 
 First review
 ------------
@@ -36,8 +36,10 @@ First review
      - high
      - Input pair sized for about 1 mV at 3 sigma, systematic offset under
        0.5 mV, chopping in step with the toggle once the corners close.
-     - Project row: supply bench with 10 mismatch samples. Not built yet, and
-       listed in the pending list.
+     - Project row supply_mismatch: at most 0.117 % of period change in
+       10 mismatch samples at tt (the CI run of commit bca9690, extracted core). The integrator's offset is 2.7 mV
+       at 3 sigma, over the 1 mV budget, and chopping is not built (see the
+       design notes).
    * - 3
      - The mux gate passes vcm, so only its PMOS conducts. A 300 ohm gate at
        1.62 V falls to 120 to 170 ohm at 1.98 V, and with the array switch the
@@ -53,15 +55,23 @@ First review
      - high
      - Only the synchronizer, edge detector and running count are clocked
        every cycle. The counter's netlist runs in the isupply bench.
-     - supply_current row with the counter's synthesized netlist. The counter
-       is not built yet, so the row is pending.
+     - supply_current reads 59.5 uA at tt with the sensor, of which the
+       counter's synthesized netlist on the kit's cells draws 19.1 uA at
+       50 MHz (the CI run of commit bca9690, extracted core). Five clock gates hold every register group but the
+       synchronizers, the edge detector and the running count.
    * - 5
      - With an open sensor or a pad shorted to vss the VCO sits at its floor,
        and a floor of 0.1 to 0.3 MHz reads 1.3 to 4 MOhm with overflow clear.
      - high
      - VCO below 60 kHz or stopped at the upper rail of vctl at every corner.
        Every window ends at 65535 cycles.
-     - Project row vco_floor: the oscillator stops at vctl = vdd - 0.25 V at every corner (the CI run of commit d2238eb, schematic). The counter's time-out is not built yet.
+     - Project row vco_floor: the oscillator stops at vctl = vdd - 0.25 V at
+       every corner, and open_sensor_static and pad_short_static read at least
+       2212 us without an out edge against the 1311 us time-out (the CI run of commit bca9690, extracted core).
+       The counter's time-out starts with the wait for the opening edge. The
+       logic bench's open-sensor case reads 65535 with overflow and valid,
+       with time-outs exactly 65535 cycles apart (logic bench, around the
+       model).
    * - 6
      - A deck with N converters steps all of them at the finest edge of any,
        so linearity_wide with six copies costs 11 to 24 CPU minutes.
@@ -75,15 +85,24 @@ First review
        transistors by 0.54 % at typical.
      - high
      - R0 = R_mux + R_array - 1 / (2 pi GBW Ci), and the model takes R_array.
-     - The linearity bench prints the best-fit intercept: +836 ohm at tt and +1052 ohm at slow_cold (the CI run of commit d2238eb, schematic), so the measured R0 is positive and the recovery term does not cancel R_mux here. The model that takes R0 is not built yet.
+     - The model bench reads the mean deviation of the summing node from a
+       block simulation, -270 / -307 / -203 ohm at tt, slow_cold and
+       fast_hot, so the recovery term does enter with a negative sign. The
+       tracking term of finding 17 outweighs it, and the model row reads
+       0.00211 / 0.00108 / 0.00356 % at tt, slow_cold and fast_hot (the CI run of commit bca9690, extracted core).
    * - 8
      - The counter's only reset was en through two flip-flops, so with en tied
        high at power-up sel can come up as 00011 and join the pad to a tap.
      - medium
      - Asynchronous reset on en low with synchronized release, sel decoded
        from a state register, en low until VDD and clk_ref are valid.
-     - Reset test and logic bench. The counter is not built yet, so both are
-       pending.
+     - The reset test reads no unknown output after en low at power-up, and
+       the logic bench's cases with en pulsed at a column change, en low in a
+       window and clk_ref stopped during an en pulse give no failure (reset
+       and logic benches in Icarus, the CI run of commit bca9690, extracted core). With en tied high at power-up
+       Icarus leaves 27 outputs unknown. The reset test prints that figure
+       without judging it, and the datasheet asks for en low until vdd and
+       clk_ref are valid. sel stayed one-hot in 64 random power-up states.
    * - 9
      - The integrator drives Ci in series with the summing node, about
        4.5 pF, and a 10 to 15 uA second stage gives 31 to 48 degrees at
@@ -133,9 +152,10 @@ Each case was checked against the shortest run that shows it.
        opening edge. On expiry it reports 65535 with overflow and valid, and
        the self-test goes on to st_done with st_pass low.
      - The vco bench reads fmin_khz = 0 (stopped) at vctl = vdd - 0.25 V at
-       tt, slow_cold and fast_hot (schematic, signoff sim), so the case holds.
-       lp_counter is not built yet. The rule is in its pending row, and the
-       logic bench case with out held static is not written yet.
+       every corner (the CI run of commit bca9690, extracted core). In the logic bench, around the model, an open
+       sensor reads 65535 with overflow and valid, and an open tap 3 reads
+       65535 with overflow and ends the self-test with st_done high and
+       st_pass low.
    * - 2
      - No planned run holds the extracted core to the 0.5 % linearity
        requirement, because the locked linearity row sits in a configuration
@@ -157,10 +177,12 @@ Each case was checked against the shortest run that shows it.
      - medium
      - en must be pulsed low at every column change, so that the 16384-cycle
        wait applies. The rule is stated under Operation in the README.
-     - The settling bench shows the loop reaching 0.1 % of the 1 MOhm period
-       after the step (schematic, signoff sim at tt). The logic bench case
-       with en pulses at column changes is not written yet, because
-       lp_counter is not built, and it is listed with the counter.
+     - The settling bench reaches 0.1 % of the 1 MOhm period within
+       28.3 us of the step at every corner (the CI run of commit bca9690, extracted core). The logic bench pulses
+       en low at a change from 100 kOhm to 1 MOhm and fails if a count taken
+       across the change is marked valid. It also prints, without judging,
+       the first count after an unpulsed change from 1 MOhm to 100 kOhm:
+       1659 against 1603, marked valid.
 
 Review of the first converter on transistors
 --------------------------------------------

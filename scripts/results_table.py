@@ -17,6 +17,7 @@ COMMAND_SOURCES = {
     "logic": "RTL around the model",
     "reset": "RTL",
     "flow": "routed counter",
+    "isupply": "extracted core and counter cells",
 }
 
 

@@ -8,8 +8,10 @@ from pathlib import Path
 def run_times(run):
     """seconds from each deck's writing to its log's last write, by bench and corner or sample"""
     times = {}
-    for deck in sorted(Path(run).glob("spec/*/*/run.sp")):
-        log = deck.with_name("run.log")
+    # a deck runs from run.sp to run.log, a command bench from command.log.cmd to command.log
+    starts = sorted(Path(run).glob("spec/*/*/run.sp")) + sorted(Path(run).glob("spec/*/*/command.log.cmd"))
+    for deck in starts:
+        log = deck.with_name("run.log" if deck.name == "run.sp" else "command.log")
         if not log.exists():
             raise FileNotFoundError(f"{log} is missing")
         bench, where = deck.parent.parent.name, deck.parent.name

@@ -19,25 +19,30 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-`.ci/run` in a clean clone of commit e600ab7 (8 cores, empty HOME) took 43 min 43 s in all, and `signoff run signoff/lapperiod.toml` 2529 s of it. That is within the 45 minutes allowed but over the 30 minute aim. The ten ladder samples, the ten supply samples and the wide linearity bench, which starts late in the run and takes about half an hour on its own, set the length. The table gives each simulation's wall time in seconds in that run, from `python3 scripts/run_times.py build/signoff/lapperiod`. With eight simulations on eight cores, wall time is close to CPU time.
+`.ci/run` in a clean clone of commit bca9690 (8 cores, empty HOME) took 24 min 39 s in all, and `signoff run signoff/lapperiod.toml` 1399 s of it, with SIGNOFF PASS on both configurations. That is within the 30 minute aim. The CI run of commit e600ab7, before the waits and windows were cut and before the model, the counter's benches, the flow and the counter's netlist were added, took 43 min 43 s. The table gives each simulation's wall time in seconds in the run of bca9690, from `python3 scripts/run_times.py build/signoff/lapperiod`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores.
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
 | array_switch | 0 | 0 | 0 |  |
-| isupply | 391 |  |  |  |
-| ladder | 580 | 493 | 727 | 10 runs, 565 to 696 |
-| linearity | 1022 | 932 | 1045 |  |
-| linearity_wide | 999 |  |  |  |
-| noise | 2 | 3 |  |  |
-| open_sensor | 187 | 171 | 175 |  |
-| period | 202 | 182 | 219 |  |
-| settling | 444 | 390 | 454 |  |
-| stability | 8 | 9 | 8 |  |
-| startup | 3 | 3 | 3 |  |
-| supply | 325 | 277 | 324 | 10 runs, 277 to 356 |
-| vco | 131 | 106 | 138 |  |
+| divider | 0 | 0 | 0 |  |
+| flow | 224 |  |  |  |
+| isupply | 337 |  |  |  |
+| ladder | 328 | 273 | 396 | 10 runs, 293 to 314 |
+| linearity | 312 | 281 | 340 |  |
+| linearity_wide | 535 |  |  |  |
+| logic | 21 |  |  |  |
+| model | 193 | 172 | 235 |  |
+| noise | 1 | 1 |  |  |
+| open_sensor | 122 | 124 | 128 |  |
+| period | 117 | 105 | 130 |  |
+| reset | 1 |  |  |  |
+| settling | 192 | 177 | 216 |  |
+| stability | 6 | 6 | 5 |  |
+| startup | 2 | 2 | 2 |  |
+| supply | 161 | 143 | 166 | 10 runs, 168 to 181 |
+| vco | 97 | 88 | 118 |  |
 
-The waits and windows of the converter benches were then cut to what each figure needs. A scratch deck that wrote every rising edge of out after en at 100 kOhm (extracted core, `signoff sim` at tt and slow_cold) showed the period within 0.02 % of its final value 11 us after en at tt and 14.5 us after en at slow_cold, so the first windows at 100 kOhm now open at 17 us. At 300 kOhm and slow_cold a window opened at 24 us still held a first period 0.1 % long, so the period and supply benches keep their 30 us start. Windows hold 8 periods where they held 12 to 20, and each is sized for periods 15 % long, or 30 % on the ladder, whose units follow the resistor corner. At slow_cold the shortened ladder read 0.1694 % (270 s), supply 0.0348 % (174 s), settling 26.8 us (214 s) and linearity 0.0501 % of reading (362 s), against 0.1694 %, 0.0336 %, 25.9 us and 0.0462 % with the old windows in the CI run of e600ab7. In every window of those runs, the mean of the first half of the periods and that of the second half differ by less than 0.02 %.
+The waits and windows of the converter benches were cut to what each figure needs. A scratch deck that wrote every rising edge of out after en at 100 kOhm (extracted core, `signoff sim` at tt and slow_cold) showed the period within 0.02 % of its final value 11 us after en at tt and 14.5 us after en at slow_cold, so the first windows at 100 kOhm now open at 17 us. At 300 kOhm and slow_cold a window opened at 24 us still held a first period 0.1 % long, so the period and supply benches keep their 30 us start. Windows hold 8 periods where they held 12 to 20, and each is sized for periods 15 % long, or 30 % on the ladder, whose units follow the resistor corner. At slow_cold the shortened ladder read 0.1694 % (270 s), supply 0.0348 % (174 s), settling 26.8 us (214 s) and linearity 0.0501 % of reading (362 s), against 0.1694 %, 0.0336 %, 25.9 us and 0.0462 % with the old windows in the CI run of e600ab7. In every window of those runs, the mean of the first half of the periods and that of the second half differ by less than 0.02 %. The wide linearity bench kept long waits before its 2 and 3 MOhm windows (55 and 80 us). With 36 and 45 us, the 3 MOhm window still opened on a period 0.24 % short and linearity_wide read 0.518 % of reading at tt, and with the longer waits it read 0.069 % (`signoff sim` at tt, extracted core).
 
 ## Corner crossings
 
@@ -210,6 +215,8 @@ The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells 
 ### Supply current bench in two decks
 
 The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the synthesized netlist at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count clock every cycle, which is the counter's normal load between reports.
+
+The counter deck takes the Yosys netlist, without the clock-tree and hold buffers that the stock flow adds (27 more cells in the routed design), and the kit's cell netlists carry no junction areas on their transistors. Both make the counter's current read somewhat low. The row reads 59.5 uA against 90 uA, but the counter's share of it does not come from a routed, extracted netlist.
 
 ## Open problems
 

@@ -1,0 +1,193 @@
+# lapperiod datasheet
+
+lapperiod converts the resistance of one gas sensor into the period of a square wave, 0.5 us per 100 kOhm, and counts 64 periods of it against a 50 MHz reference. It is built for a carbon-black and polymer electronic-nose array on SKY130, one converter per row of the sensor chip, and runs from 1.62 to 1.98 V at -20 to 85 C.
+
+A switched-capacitor charge-balance loop sets the period. The sensor current flows into the summing node of an integrator, a MIM capacitor Csw clocked by the oscillator takes a fixed charge out of that node every cycle, and the integrator tunes a Schmitt-trigger relaxation oscillator until both charges balance. Both loop voltages come from one divider, so the period depends on the sensor and Csw only:
+
+    T_osc = Csw * (R + R0) * a / (1 - a)        T_out = 2 * T_osc        a = 2/3, Csw = 1.25 pF
+
+## Features
+
+- 5 ps per ohm (0.5 us per 100 kOhm) from 100 kOhm to 1 MOhm, within 0.5 % of reading from the best-fit line at every corner
+- Period independent of the supply to 0.2 % from 1.62 to 1.98 V
+- Rail-to-rail output with 50 % duty, divided by two from the oscillator
+- 16-bit count of 50 MHz reference cycles over 64 output periods, 16 counts per kOhm
+- On-chip self-test through a 100, 200, 400 and 800 kOhm res_high_po ladder, judged in logic
+- Time-out at full scale, so an open sensor reads 65535 with overflow set
+- Real-number SystemVerilog model for chip-level simulation
+
+## Block diagram
+
+    vdd - array switch - sensor - sens - pad gate ---------------------+
+    vdd - tap switch sel[4:1] - ladder - ladder gate ------------ sum -+--- Ci ---+
+                                                                   |              |
+    vdd - divider - vcm --------------------------------- (+) integrator - vctl - VCO - /2 - out
+    bias (constant gm, start-up) - integrator, VCO                 |          |                |
+                                                    Csw switches <- phases ---+                |
+    clk_ref, en, test_en ------------------------------------------------------------- lp_counter
+                                                  sel[4:0] <- count, valid, tap, overflow, st_done, st_pass
+
+The analog macro lapperiod holds the loop, the mux and the ladder. The counter lp_counter is synthesized on sky130_fd_sc_hd beside it and drives the macro's sel inputs.
+
+## Ports
+
+| Port | Direction | Block | Description |
+|---|---|---|---|
+| vdd, vss | supply | both | 1.62 to 1.98 V |
+| sens | analog in | lapperiod | sensor pad, held at vcm = 2/3 vdd while the loop runs |
+| en | in | both | high runs the converter; low powers it down, shorts Ci, holds out low and resets the counter asynchronously |
+| test_en | in | lp_counter | high runs the self-test through the ladder |
+| clk_ref | in | lp_counter | 50 MHz reference |
+| sel[4:0] | lp_counter to lapperiod | both | one-hot select: sel[0] closes the pad gate, sel[k] tap switch k and the ladder gate |
+| out | out | lapperiod | rail-to-rail square wave, 5 ps per ohm |
+| count[15:0] | out | lp_counter | reference cycles in 64 output periods |
+| valid | out | lp_counter | one clk_ref cycle high when count is new |
+| tap[1:0] | out | lp_counter | ladder tap of the reported count during the self-test (0 to 3 for 100 to 800 kOhm) |
+| overflow | out | lp_counter | count reached 65535 before the window closed |
+| st_done, st_pass | out | lp_counter | self-test finished, and all three tap ratios within 2.00 +- 1.5 % |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Sensor resistance | 100 kOhm to 1 MOhm (specified), up to 4.1 MOhm before the count overflows at typical |
+| Sensor capacitance in parallel | 2 pF (bench fixture) |
+| Pad capacitance | 1 pF with the kit's ESD diodes (bench fixture) |
+| Reference clock | 50 MHz |
+| en | low until vdd and clk_ref are valid |
+
+### Sensor array switch
+
+The array switch that selects a column belongs to the sensor chip. The converter's figures hold only with a switch that meets these conditions.
+
+| Condition | Limit | Bench fixture switch |
+|---|---|---|
+| On-resistance at ss, 1.62 V and -20 C | under 150 ohm | 101 ohm |
+| Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
+| Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
+
+The fixture's figures come from the array_switch bench in the CI run of commit bca9690, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+
+## Electrical characteristics
+
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit bca9690 with an empty HOME on 8 cores, 24 min 39 s, SIGNOFF PASS on both configurations). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+
+<!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
+| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| period_typical | at most 2 % | 0.3866 |  |  |  | 81 % | extracted core | pass |
+| period_corners | at most 15 % | 0.3866 | 12.54 | 11.06 |  | 16 % | extracted core | pass |
+| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted core | pass |
+| linearity | at most 0.5 % of reading | 0.04721 | 0.05014 | 0.01622 |  | 90 % | extracted core | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, -0.06059 to 0.3546 | 76 % | extracted core | pass |
+| noise | at most 0.02 % rms | 0.002291 | 0.002427 |  |  | 88 % | extracted core | pass |
+| settling | at most 200 us | 28.31 | 26.81 | 23.89 |  | 86 % | extracted core | pass |
+| supply | at most 0.2 % | 0.02656 | 0.0348 | 0.01686 |  | 83 % | extracted core | pass |
+| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
+| startup | at most 20 us | 0.107 | 0.2479 | 0.09997 |  | 99 % | schematic | pass |
+| startup_current | at least 0.5 uA | 0.9728 | 0.7246 | 1.374 |  | 45 % | schematic | pass |
+| supply_current | at most 90 uA | 59.51 |  |  |  | 34 % | extracted core and counter cells | pass |
+| model | at most 0.5 % | 0.002109 | 0.001081 | 0.00356 |  | 99 % | model against extracted core | pass |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.06893 |  |  |  |  | extracted core | printed, gates nothing |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL around the model | pass |
+| reset_test | at most 0 | 0 |  |  |  |  | RTL | pass |
+| flow_setup | at least 0 ns | 10.58 |  |  |  |  | routed counter | pass |
+| flow_hold | at least 0 ns | 0.1076 |  |  |  |  | routed counter | pass |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed counter | pass |
+| ladder_corners | at most 1.5 % | 0.1703 | 0.1694 | 0.2684 |  | 82 % | extracted core | pass |
+| supply_mismatch | at most 0.2 % |  |  |  | 10 samples, 0.00498 to 0.1173 | 41 % | extracted core | pass |
+| open_sensor_static | at least 1311 us | 2995 | 2998 | 2212 |  | 69 % | extracted core | pass |
+| pad_short_static | at least 1311 us | 2997 | 2997 | 2997 |  | 129 % | extracted core | pass |
+| period_deviation | at most 1 % | 0.006641 | 0.003332 | 0.008433 |  | 99 % | extracted core | pass |
+| linearity_deviation | at most 1 % | 0.01742 | 0.0178 | 0.02524 |  | 97 % | extracted core | pass |
+| ladder_deviation | at most 1 % | 0.01246 | 0.01509 | 0.02377 |  | 98 % | extracted core | pass |
+| ladder_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.01497 to 0.02734 | 97 % | extracted core | pass |
+| settling_deviation | at most 1 % | 0.01316 | 0.01566 | 0.01463 |  | 98 % | extracted core | pass |
+| supply_deviation | at most 1 % | 0.00747 | 0.008889 | 0.0103 |  | 99 % | extracted core | pass |
+| supply_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.005812 to 0.05662 | 94 % | extracted core | pass |
+| isupply_deviation | at most 1 % | 0.02485 |  |  |  | 98 % | extracted core and counter cells | pass |
+| linearity_wide_deviation | at most 1 % | 0.02236 |  |  |  | 98 % | extracted core | pass |
+| array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
+| array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
+| array_switch_idle_leakage | at most 0.2 nA | 1.481e-05 | 5.296e-06 | 0.005031 |  | 97 % | schematic | pass |
+| vco_top | at least 6.5 MHz | 23.47 | 9.797 | 35 |  | 51 % | extracted core | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted core | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6185 | 0.6442 | 0.6006 |  | 40 % | extracted core | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 13.06 | 13.09 | 14.13 |  | 48 % | extracted core | pass |
+| phase_gap | at least 2 ns | 3.576 | 3.625 | 3.971 |  | 79 % | extracted core | pass |
+| transfer_phase | at least 130 ns | 133.3 | 132.6 | 131.6 |  | 1 % | extracted core | pass |
+| transfer_settling | at most 0.5 mV | 0.097 | 0.185 | 0.069 |  | 63 % | extracted core | pass |
+| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted core | pass |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit.
+
+The plots are made by scripts/plots.py (`make plots`) from the same run, with the converter on transistors and the core extracted, and the model's curves from runs/model_sweep.csv, which `make model-sweep` writes.
+
+![Output period against sensor resistance](period_vs_resistance.png)
+
+![Error from the best-fit line](linearity_error.png)
+
+![Period after a step from 100 kOhm to 1 MOhm](settling.png)
+
+## Counter
+
+lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates, so the counter adds little to the supply current while it waits.
+
+| Step | What the counter does |
+|---|---|
+| Wait | After en rises, and after every tap change, it waits 16384 clk_ref cycles (328 us) while the loop settles. |
+| Window | A window opens on the next rising edge of out and closes on the 64th rising edge after it. The next window opens on the next rising edge. |
+| Report | count takes the reference cycles of the window and valid is high for one clk_ref cycle. count reads 16 per kOhm, for example 4800 at 300 kOhm. |
+| Time-out | A window that has not closed 65535 cycles after the start of its wait for the opening edge reports 65535 with overflow and valid set. |
+
+The time-out starts with the wait for the opening edge, because an open sensor or a pad shorted to vss stops the oscillator and gives no edge at all. The count overflows above about 4.1 MOhm at typical.
+
+en low resets the counter at once, and its release is synchronized to clk_ref. Hold en low until vdd and clk_ref are valid, because a counter that powers up with en high is never reset. sel is decoded from a test flag and a Gray-coded tap register, so it is one-hot for every register value.
+
+## Self-test
+
+Raise test_en to run the self-test. The counter selects the 100, 200, 400 and 800 kOhm taps in turn, waits 16384 cycles after each change, and reports each count with its tap on tap[1:0] (0 for 100 kOhm to 3 for 800 kOhm) and a valid pulse. It judges each count against the one before it without a divider, bit by bit during the first 19 cycles of the next wait: the ratio must be 2.00 within 1.5 %. After the fourth tap it sets st_done, and st_pass if all three ratios passed and no window timed out. A tap that times out still leads to st_done, with st_pass low.
+
+The result stays until test_en falls. The counter then clears st_done and st_pass, returns to the pad and waits 16384 cycles before its next window. Raising or dropping test_en in the middle of a window discards that window.
+
+The ladder's units and the tap switches are on the chip, so the self-test checks the loop, Csw, the divider, the mux and the counter without a sensor. The ratio depends on R0 (about R0 / 200 kOhm) and on the ladder's matching, not on the absolute value of the resistors or of Csw.
+
+## Operation
+
+Hold en low until vdd and clk_ref are valid, then raise it. The bias starts, the integrator starts from vcm, and the loop settles within about 15 us at 100 kOhm and 30 us at 300 kOhm. The counter's first window opens 328 us after en rises.
+
+Pulse en low at every change of the array column. The counter then waits 16384 cycles before it counts again, so no window is taken while the loop slews to the new sensor. Without that pulse, the first window after the change is cut by the slewing loop and is still flagged valid. Around the model, the first count after an unpulsed change from 1 MOhm to 100 kOhm reads 1659 against 1603 (logic bench). The period after a step from 100 kOhm to 1 MOhm is within 0.1 % of its final value in under 30 us at every corner.
+
+An open sensor or a pad shorted to vss leaves no current to balance the packets. The loop drives vctl to its upper rail, where the oscillator stops or gives edges milliseconds apart, and out stays static for longer than the counter's time-out. The counter then reports 65535 with overflow set. A pad shorted to vdd runs the loop at its top frequency and gives a small count.
+
+A sensor above about 4.1 MOhm at typical overflows the count. The converter still runs up to at least 3 MOhm within 0.5 % of reading from the best-fit line at typical (the stretch row linearity_wide).
+
+## Model
+
+rtl/lp_model.sv is a real-number SystemVerilog model of the analog macro, with the same ports except that sens carries the sensor's resistance in ohm and vdd and vss are real. It computes the balance period from the equation above, with R0 = R_array + R_gate + R_loop for the pad and R_tap + R_gate + R_loop for a tap, and the integrator's offset Vos as its own term:
+
+    T_osc = Csw * (vcm + Vos) * (R + R0) / (vdd - vcm - Vos)        vcm = a * vdd
+
+After a step it approaches the new period by the share alpha at each oscillator cycle. It stops the oscillator below 60 kHz, so an open sensor keeps out static, and en low stops it at once with out low.
+
+Its parameters come from block simulations at each corner (the model bench). R_loop is the integrator's tracking error at the end of the transfer phase, 1 / (4 pi GBW Ci), less a smaller mean deviation of the summing node, both read from a simulation of the summing node at the loop's frequency. runs/model_sweep.md lists the parameters at each corner, and the model's period from 100 kOhm to 3 MOhm. The model row of the table compares the model with the converter on transistors at 300 kOhm.
+
+The model has no noise and no slewing, so it shows neither the converter's resolution nor its settling time after a large step.
+
+## Layout
+
+The drawn core holds lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder, each a cell with its ports labelled on metal. It is drawn by layout/core.py with klayout.db and passes Magic DRC with zero errors and netgen LVS. Csw and Ci are arrays of equal cap_mim_m3_1 units, the ladder and divider units are interleaved with dummy units at both ends, and the integrator's input pair is common centroid. lp_bias, lp_vco and the wires between blocks are not drawn yet, and the benches carry them as schematic with estimated wire loads.
+
+| Cell | Bounding box (um2) |
+|---|---|
+| lp_integrator | 66258 |
+| lp_divider | 11035 |
+| lp_ladder | 9894 |
+| lp_mux | 8905 |
+| lp_sc | 2053 |
+| Core, sum of the cells | 98144 |
+| lp_counter, placed by the stock flow without fill and taps | 5242.5 |
+
+![Drawn core](core_layout.png)
