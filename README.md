@@ -86,6 +86,18 @@ The drawn core passes Magic DRC with zero errors and matches its schematics in n
 
 ![Drawn core: lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder](doc/core_layout.png)
 
+## Sensor array switch
+
+The array switch that selects a column belongs to the sensor chip. The converter's figures hold only with a switch that meets these conditions.
+
+| Condition | Limit | Bench fixture switch |
+|---|---|---|
+| On-resistance at ss, 1.62 V and -20 C | under 150 ohm | 101 ohm |
+| Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
+| Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
+
+The fixture's figures come from the array_switch bench in the CI run of commit bca9690, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+
 ## Set-up
 
 On a fresh machine with the tools below, two commands do all the set-up:
