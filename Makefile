@@ -14,7 +14,7 @@ setup:
 	@scripts/setup.sh
 
 layout: setup
-	@$(PYTHON) layout/core.py build/gds
+	@$(PYTHON) layout/lapperiod.py build/gds
 
 demo: setup layout
 	@signoff sim signoff/lapperiod.toml period --corner tt

@@ -1,8 +1,5 @@
 """Drawn core of lapperiod"""
 
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
 LAYERS = {
@@ -481,17 +478,3 @@ def draw_mux(out):
     names = ["vdd", "vss", "sens", "lb", "t1", "t2", "t3", "t4"] + [f"sel{k}" for k in range(5)] + ["sum"]
     ports(cell, names, places, groups)
     finish(cell, bounds(cell), out)
-
-
-def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    out.mkdir(parents=True, exist_ok=True)
-    draw_ladder(out)
-    draw_divider(out)
-    draw_sc(out)
-    draw_integrator(out)
-    draw_mux(out)
-
-
-if __name__ == "__main__":
-    main()

@@ -152,7 +152,7 @@ Longer runs are make targets outside CI, recorded in runs/:
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a file |
-| layout/ | core.py, the klayout.db script that draws the core into build/gds (`make layout`) |
+| layout/ | lapperiod.py, the klayout.db script that draws every drawn cell into build/gds (`make layout`), with the shapes and the core cells in core.py |
 | rtl/ | lp_counter.sv, the period counter with self-test, and lp_model.sv, the real-number model of the converter |
 | tb/ | the counter's testbench around the model and its reset test |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the counter |
