@@ -11,13 +11,13 @@ from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
-# command benches say in their own script what they simulate
+# command benches say in their own script what they simulate; {cells} names the analog cells
 COMMAND_SOURCES = {
-    "model": "model against extracted core",
+    "model": "model against {cells}",
     "logic": "RTL around the model",
     "reset": "RTL",
     "flow": "routed counter",
-    "isupply": "extracted core and counter cells",
+    "isupply": "{cells} and counter cells",
 }
 
 
@@ -26,37 +26,52 @@ class TableError(Exception):
 
 
 def read_config(config):
-    """spec rows, bench decks and drawn cells of a configuration and the files that it includes"""
-    rows, decks, drawn, path = [], {}, set(), Path(config)
+    """spec rows, benches and drawn cells of a configuration and the files that it includes"""
+    rows, benches, drawn, path = [], {}, set(), Path(config)
     while path:
         try:
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise TableError(f"{path}: {error}")
         rows = data.get("spec", []) + rows
-        decks.update({bench["name"]: bench.get("deck") for bench in data.get("bench", [])})
+        benches.update({bench["name"]: bench for bench in data.get("bench", [])})
         library = data.get("library", {})
         if library.get("layout"):
             drawn.update(library.get("cells", []))
         drawn.update(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
         include = data.get("include")
         path = Path(include) if include else None
-    return rows, decks, drawn
+    return rows, benches, drawn
 
 
-def source(bench, deck, drawn):
-    """extracted where the bench's deck holds a drawn cell, directly or through the top level"""
+def describe(used, drawn):
+    """extracted, schematic, or extracted with the named cells as schematic"""
+    used = sorted(used)
+    if not used or not drawn.intersection(used):
+        return "schematic"
+    plain = [cell for cell in used if cell not in drawn]
+    if not plain:
+        return "extracted cells"
+    return "extracted cells, " + " and ".join(plain) + " schematic"
+
+
+def source(bench, drawn):
+    """what a bench simulates: the cells that its deck names, or every cell through the top level"""
+    deck = bench.get("deck")
     if deck is None:
-        if bench not in COMMAND_SOURCES:
-            raise TableError(f"command bench {bench} has no source")
-        return COMMAND_SOURCES[bench]
+        name = bench["name"]
+        if name not in COMMAND_SOURCES:
+            raise TableError(f"command bench {name} has no source")
+        used = bench.get("cell", [])
+        return COMMAND_SOURCES[name].format(cells=describe([used] if isinstance(used, str) else used, drawn))
     try:
         text = Path(deck).read_text()
     except OSError as error:
         raise TableError(f"{deck}: {error.strerror}")
-    if drawn and ("lapperiod.spice" in text or any(cell in text for cell in drawn)):
-        return "extracted core"
-    return "schematic"
+    known = sorted(path.stem for path in Path("cells").glob("lp_*.spice"))
+    if "lapperiod.spice" in text:
+        return describe(known, drawn)
+    return describe([cell for cell in known if cell in text], drawn)
 
 
 def read_values(run):
@@ -99,7 +114,7 @@ def margin_text(row, worst):
 
 
 def table(config, run):
-    rows, decks, drawn = read_config(config)
+    rows, benches, drawn = read_config(config)
     values = read_values(run)
     items = read_items(run)
     lines = ["| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |",
@@ -118,7 +133,7 @@ def table(config, run):
             label = mismatched[0]["where"] if row.get("statistic") else f"{len(numbers)} samples"
             mismatch = f"{label}, {min(numbers):.4g} to {max(numbers):.4g}"
         bench = row["figure"].split(".")[0]
-        origin = source(bench, decks[bench], drawn) if bench in decks else ""
+        origin = source(benches[bench], drawn) if bench in benches else ""
         worst = None
         status = "printed, gates nothing" if row.get("stretch") else "not run"
         if item:
