@@ -28,8 +28,16 @@ xmn2c pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * four units against one
 xmn2d pbias nbias nsrc vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * four units against one
-xrset nsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=230
-* about 53 kOhm sets 1 uA
+* The set resistor is drawn as four series units to keep the array short. Each unit is
+* shortened so that the string with its extra heads keeps the 52.1 kOhm of one l 230 unit.
+xrseta nsrc r1 vss sky130_fd_pr__res_high_po w=1.41 l=56.58
+* about 52 kOhm in all sets 1 uA
+xrsetb r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=56.58
+* string unit
+xrsetc r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=56.58
+* string unit
+xrsetd r3 vss vss sky130_fd_pr__res_high_po w=1.41 l=56.58
+* string unit
 
 * power down
 xmoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import bias
 import core
 
 
@@ -16,6 +17,9 @@ def main():
     core.draw_sc(out)
     core.draw_integrator(out)
     core.draw_mux(out)
+
+    # drawn after the core
+    bias.draw_bias(out)
 
 
 if __name__ == "__main__":
