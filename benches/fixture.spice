@@ -32,3 +32,11 @@ rsel2 sel2 0 500
 rsel3 sel3 0 500
 rsel4 sel4 0 500
 .ends lp_pad_select
+
+* one column with capacitance across the sensor beyond its own 2 pF
+.subckt lp_column_loaded vdd pad sel_b rsens=300k cacross=0
+* Array switch as in lp_column
+xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=2 ad=34.8 as=34.8 pd=121.16 ps=241.16
+rsens top pad {rsens}
+csens top pad {2e-12 + cacross}
+.ends lp_column_loaded

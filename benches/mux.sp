@@ -54,6 +54,7 @@ xmux vdd 0 sens lb t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
 set num_threads=1
 set bad = 0
 set worst_ron = 0
+set worst_series = 0
 set worst_change = 0
 set worst_tap = 0
 set worst_sum = 0
@@ -96,17 +97,21 @@ foreach k 0 1 2 3 4
     end
     destroy all
     let far = -1e9
+    let near = 0
     op
     if $k = 0
       let far = v(sens)
+      let near = v(xmux.inner0)
     else
       let far = v(lb)
+      let near = v(sum)
     end
     if far < -1e8
       echo "mux: operating point failed, gate $k at $supply V"
       set bad = 1
     end
     set high = "$&far"
+    set near_high = "$&near"
     if $k = 0
       alter if0 dc = 0.6e-6
     else
@@ -114,18 +119,35 @@ foreach k 0 1 2 3 4
     end
     destroy all
     let far = -1e9
+    let near = 0
     op
     if $k = 0
       let far = v(sens)
+      let near = v(xmux.inner0)
     else
       let far = v(lb)
+      let near = v(sum)
     end
     if far < -1e8
       echo "mux: operating point failed, gate $k at $supply V"
       set bad = 1
     end
-    let ron = ($high - far)/5.4e-6
+
+    * The pad gate ends at inner0, ahead of its series resistor, so the gate is
+    * judged alone and the resistor gets its own figure.
+    let ron = ($high - $near_high - far + near)/5.4e-6
     echo "mux: gate $k at $supply V has $&ron Ohm"
+    if $k = 0
+      let series = ($near_high - near)/5.4e-6
+      echo "mux: pad series resistor at $supply V has $&series Ohm"
+      if series < 100
+        echo "mux: no pad series resistor found"
+        set bad = 1
+      end
+      if series > $worst_series
+        set worst_series = "$&series"
+      end
+    end
     if ron > $worst_ron
       set worst_ron = "$&ron"
     end
@@ -330,6 +352,7 @@ end
 
 echo "ron_ohm = $worst_ron"
 echo "ron_change_ohm = $worst_change"
+echo "series_ohm = $worst_series"
 echo "tap_ron_ohm = $worst_tap"
 echo "leak_sum_pa = $worst_sum"
 echo "leak_ladder_pa = $worst_ladder"

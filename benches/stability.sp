@@ -25,8 +25,10 @@ xdut vdd_dut vss en vcm sum vctl ib_int lp_integrator
 * Csw hangs on sum through the closed transfer gate, the pad path of the mux is
 * on with the ladder on its off paths, and the sensor column sits on the pad.
 * The column's top is AC ground through 1 F and has no DC path, because in
-* operation Csw balances the sensor's DC current.
+* operation Csw balances the sensor's DC current. cpad_extra (pad to vss) and
+* cacross_extra (across the sensor) stand for an array's lines and columns.
 .include $ROOT/benches/fixture.spice
+.param cpad_extra=0 cacross_extra=0
 ccolumn vsens vss 1
 rcolumn vsens sum 1g
 xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
@@ -34,7 +36,8 @@ xladder vss lb t1 t2 t3 t4 lp_ladder
 xmux vdd vss sens lb t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
 xpad sens vdd vss lp_pad
 rcol col_b vss 500
-xcol vsens sens col_b lp_column rsens=300k
+xcol vsens sens col_b lp_column_loaded rsens=300k cacross={cacross_extra}
+cpad_extra sens vss {cpad_extra}
 rphg phg vss 500
 rphgb vdd phg_b 500
 rpht vdd pht 500

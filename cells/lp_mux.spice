@@ -9,8 +9,8 @@
 * An off gate holds its middle node at vss. Its outer half may face a far end
 * near vdd (the pad during the self-test, a floating ladder) and then leaks
 * microamperes at fast_hot, which the shunt takes to vss. The inner half keeps
-* its source on sum at vcm and its gate at vdd, so it stays 0.5 V or more
-* beyond cut-off.
+* its source at vcm (on sum, or on inner0 behind the pad's series resistor) and
+* its gate at vdd, so it stays 0.5 V or more beyond cut-off.
 *
 * Each gate is drawn as one row of ten fingers, outer and inner halves taking
 * turns, so every diffusion strip but the two at the row's ends is shared by two
@@ -40,17 +40,24 @@ xa0n sens sel0 mid0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * pad gate, inner half
 * minimum lvt length, five fingers of 40 um
-xb0p1 mid0 sel0b sum vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xb0p1 mid0 sel0b inner0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
 * inner finger
-xb0p2 mid0 sel0b sum vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xb0p2 mid0 sel0b inner0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
 * inner finger
-xb0p3 mid0 sel0b sum vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xb0p3 mid0 sel0b inner0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
 * inner finger
-xb0p4 mid0 sel0b sum vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
+xb0p4 mid0 sel0b inner0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=40.58
 * inner finger
-xb0p5 mid0 sel0b sum vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=80.58
+xb0p5 mid0 sel0b inner0 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=40.58 ps=80.58
 * small and long, it sees vcm across it when off
-xb0n mid0 sel0 sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb0n mid0 sel0 inner0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pad series resistor
+* Holds the pad's capacitance off sum at the integrator's crossover. Through the
+* gate alone, 50 pF on the pad took the feedback factor from 0.83 to 0.27 and
+* the phase margin under 60 degrees. The ladder path does not pass it.
+* 5 kOhm at typical (230.3 ohm/um and 279 ohm of heads), five times 1/(2 pi GBW Ci)
+xrs inner0 sum vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 * pad gate shunt
 * holds mid0 far below vcm against the outer half, long for pA while the gate is on

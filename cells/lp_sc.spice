@@ -3,9 +3,10 @@
 .subckt lp_sc vdd vss sum phg phg_b pht pht_b
 
 * Csw
-* One 24.65 um unit. With the plate fringe and the 12 fF that the top-plate strap adds in
-* extraction it sets the period at 300 kOhm and tt to 1.5 us, where 24.85 um read 1.95 % long.
-xcsw top vss sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65
+* One 24.4 um unit. With the plate fringe, the 12 fF that the top-plate strap adds in
+* extraction and the pad's 5 kOhm series resistor in R0 it sets the period at 300 kOhm
+* and tt to 1.5 us. Without that resistor 24.65 um read 0.39 % long.
+xcsw top vss sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4
 
 * Ground switch
 * Ron*Csw 0.4 ns at slow_cold, kept small for its channel charge

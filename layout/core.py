@@ -377,7 +377,7 @@ def draw_sc(out):
     ], "p")
     groups = n_tracks + p_tracks
     places = risers(cell, groups, -1.5, order=("sum", "top", "vss"))
-    side = 24.65
+    side = 24.4
     cap_x, cap_y = right + 3.0, top + 2.0
     mim(cell, cap_x, cap_y, side, side)
     rect(cell, "met3", cap_x + side + 1.0, n_tracks[0]["vss"][2] - 0.25, cap_x + side + 1.66, cap_y)
@@ -458,7 +458,7 @@ def draw_mux(out):
     logic_p += [(1, 0.15, [f"sel{k}"], [f"sel{k}b", "vdd"], False) for k in range(1, 5)]
     logic_n = [(1, 0.15, ["sel0"], ["sel0b", "vss"], False),
                (2, 0.15, ["sel0"], ["sens", "mid0"], False),
-               (0.42, 1, ["sel0"], ["mid0", "sum"], False),
+               (0.42, 1, ["sel0"], ["mid0", "inner0"], False),
                (0.42, 1, ["sel0b"], ["mid0", "vss"], False)]
     logic_n += [(0.42, 0.15, [f"sel{k}"], ["ladb", "vss"], False) for k in range(1, 5)]
     logic_n += [(0.42, 0.15, ["ladb"], ["lad", "vss"], False),
@@ -467,13 +467,19 @@ def draw_mux(out):
                 (0.42, 1, ["ladb"], ["midl", "vss"], False)]
     logic_n += [(0.42, 0.15, [f"sel{k}"], [f"sel{k}b", "vss"], False) for k in range(1, 5)]
     gates = []
-    for far, mid in (("sens", "mid0"), ("lb", "midl")):
+    for far, mid, near in (("sens", "mid0", "inner0"), ("lb", "midl", "sum")):
         gates.append((40, 0.35, ["sel0b" if far == "sens" else "ladb"] * 10,
-                      [far, mid, far, mid, far, mid, "sum", mid, "sum", mid, "sum"], True))
+                      [far, mid, far, mid, far, mid, near, mid, near, mid, near], True))
     groups, top = [], 0.0
     for kind, devices in (("p", taps), ("p", logic_p), ("n", logic_n), ("p", gates)):
         tracks, top, _ = row(cell, top + 1.0, devices, kind)
         groups += tracks
+
+    # place the pad series resistor above the gates
+    length = 20.5
+    bottom, top_pins, (_, ry1, _, ry2) = res_array(cell, 0.0, top + 7.0, length, [("inner0", "sum")], dummies=1)
+    groups.append(channel(cell, bottom, ry1 - 1.0, -TRACK, keep=("vss", "inner0")))
+    groups.append(channel(cell, top_pins, ry2 + 1.0, TRACK))
     places = risers(cell, groups, -1.5, order=("sum", "vss", "vdd"))
     names = ["vdd", "vss", "sens", "lb", "t1", "t2", "t3", "t4"] + [f"sel{k}" for k in range(5)] + ["sum"]
     ports(cell, names, places, groups)

@@ -90,6 +90,18 @@ def supply(path):
     }
 
 
+def capacitance(path):
+    """largest move of the period from the reference window (key 0) to each loaded case"""
+    keys, means, deviation = window_table(path)
+    if len(keys) < 2 or keys[0] != 0:
+        raise MeasureError("the capacitance bench needs the reference window 0 and a loaded case")
+    reference = means[0]
+    figures = {f"period{int(key)}_us": mean * 1e6 for key, mean in zip(keys, means)}
+    figures["period_move_pct"] = max(abs(mean / reference - 1) for mean in means[1:]) * 100
+    figures["period_dev_pct"] = deviation
+    return figures
+
+
 # best-fit line
 
 def fit_line(resistances, periods):
@@ -245,6 +257,9 @@ def main(argv=None):
     count = commands.add_parser("windows", help="mean period and largest single-period deviation of each window")
     count.add_argument("table")
 
+    loaded = commands.add_parser("capacitance", help="period move from the reference window to each loaded case")
+    loaded.add_argument("table", help="case (0 for the reference) and rising-edge time of each window's edges")
+
     rails = commands.add_parser("supply", help="period change between two supplies")
     rails.add_argument("table", help="supply and rising-edge time of each window's edges")
 
@@ -269,6 +284,8 @@ def main(argv=None):
             figures = ladder(args.table)
         elif args.command == "windows":
             figures = windows(args.table)
+        elif args.command == "capacitance":
+            figures = capacitance(args.table)
         elif args.command == "supply":
             figures = supply(args.table)
         elif args.command == "settling":

@@ -187,14 +187,15 @@ def blocks(env, rsens=RSENS):
     figures["r_unit_ohm"] = divider["r_unit_ohm"]
     vcm = ratio * vdd
 
-    # pad gate and tap switch at the 100 kOhm current and a tenth, array switch at the sensor's
+    # pad path and tap switch at the 100 kOhm current and a tenth, array switch at the sensor's
+    # The pad path's r_gate_ohm runs from sens to sum, so it holds the series resistor.
     ladder_current = (vdd - vcm) / 100e3
     switches = run_deck(env, "switches", "benches/model/switches.sp",
                         params={"ratio": ratio, "rsens": rsens},
                         csparams={"pad_high": ladder_current, "pad_low": ladder_current / 10,
                                   "tap_high": ladder_current, "tap_low": ladder_current / 10},
-                        needs=("r_gate_ohm", "r_array_ohm", "r_tap_ohm"))
-    for key in ("r_gate_ohm", "r_array_ohm", "r_tap_ohm"):
+                        needs=("r_gate_ohm", "r_series_ohm", "r_array_ohm", "r_tap_ohm"))
+    for key in ("r_gate_ohm", "r_series_ohm", "r_array_ohm", "r_tap_ohm"):
         figures[key] = switches[key]
 
     # oscillator where the charge of Csw balances the sensor current, with the plan's Csw to start

@@ -172,6 +172,47 @@ def test_supply_needs_two_windows(tmp_path, windows):
         lapmeas.supply(write(tmp_path, "s.dat", edge_rows(windows)))
 
 
+# sensor capacitance
+
+def test_capacitance_move_against_reference(tmp_path):
+    rows = edge_rows([(0, 0.5e-6), (1, 0.5004e-6), (2, 0.4997e-6), (3, 0.5001e-6)], count=8)
+    figures = lapmeas.capacitance(write(tmp_path, "c.dat", rows))
+    assert figures["period0_us"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["period2_us"] == pytest.approx(0.4997, rel=1e-9)
+    assert figures["period_move_pct"] == pytest.approx(0.08, rel=1e-6)
+
+
+def test_capacitance_worst_move_in_both_orders(tmp_path):
+    for periods in ((0.5006e-6, 0.4998e-6), (0.4998e-6, 0.5006e-6)):
+        rows = edge_rows([(0, 0.5e-6), (1, periods[0]), (2, periods[1])], count=8)
+        figures = lapmeas.capacitance(write(tmp_path, "c.dat", rows))
+        assert figures["period_move_pct"] == pytest.approx(0.12, rel=1e-6)
+
+
+def test_capacitance_cases_may_restart_in_time(tmp_path):
+    rows = edge_rows([(0, 0.5e-6)], count=8, start=17e-6) + edge_rows([(1, 0.5005e-6)], count=8, start=17e-6)
+    figures = lapmeas.capacitance(write(tmp_path, "c.dat", rows))
+    assert figures["period_move_pct"] == pytest.approx(0.1, rel=1e-6)
+    assert figures["period_dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("windows", [[(0, 0.5e-6)], [(1, 0.5e-6), (2, 0.5e-6)]])
+def test_capacitance_needs_reference_and_loaded_case(tmp_path, windows):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.capacitance(write(tmp_path, "c.dat", edge_rows(windows)))
+
+
+@pytest.mark.parametrize("text", ["", "0 1e-6\n0 2e-6\nincomplete record\n", "0 1e-6 2\n"])
+def test_capacitance_garbled_input_fails(tmp_path, text):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.capacitance(write(tmp_path, "c.dat", text))
+
+
+def test_capacitance_missing_file_fails(tmp_path):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.capacitance(str(tmp_path / "none.dat"))
+
+
 # settling
 
 def edges_with_step(step, early, late, count_early, count_late, bend=None):

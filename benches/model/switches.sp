@@ -43,17 +43,23 @@ let column_top = 0
 let r_gate_ohm = 0
 let r_array_ohm = 0
 let r_tap_ohm = 0
+let r_series_ohm = 0
+let inner_high = 0
 let column_current_ua = 0
 
-* measure the pad gate with two currents, so that leakage cancels
+* measure the pad path with two currents, so that leakage cancels
+* The path runs from sens to sum and so holds the gate's series resistor, which
+* is also read alone from the gate's inner end.
 alter isens dc = $&pad_high
 op
 let high = v(sens)
+let inner_high = v(xmux.inner0)
 let column_current = abs(i(vpad))
 let column_top = v(xcol.top)
 alter isens dc = $&pad_low
 op
 let r_gate_ohm = (high - v(sens)) / (pad_high - pad_low)
+let r_series_ohm = (inner_high - v(xmux.inner0)) / (pad_high - pad_low)
 
 * take the array switch at the sensor current
 let r_array_ohm = (v(vdd) - column_top) / column_current
@@ -69,11 +75,12 @@ alter itap dc = $&tap_low
 op
 let r_tap_ohm = (v(t1) - low) / (tap_high - tap_low)
 
-if r_gate_ohm <= 0 or r_array_ohm <= 0 or r_tap_ohm <= 0
+if r_gate_ohm <= r_series_ohm or r_series_ohm <= 0 or r_array_ohm <= 0 or r_tap_ohm <= 0
   echo "switches: a resistance is not positive"
   quit 1
 end
 print r_gate_ohm
+print r_series_ohm
 print r_array_ohm
 print r_tap_ohm
 let column_current_ua = column_current * 1e6

@@ -1,0 +1,58 @@
+lapperiod period at 100 kOhm with sensor capacitance
+.include $ROOT/cells/lapperiod.spice
+.include $ROOT/benches/fixture.spice
+
+* extra capacitance from the pad to vss and across the sensor
+.param cpad_extra=0 cacross_extra=0
+
+* supply and inputs
+vdd vdd 0 {vdd}
+xen en lp_enable
+xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
+
+* sensor column on the pad
+xpad sens vdd 0 lp_pad
+cpad_extra sens 0 {cpad_extra}
+vcol colx 0 0
+rcol colx col_b 500
+xcol vdd sens col_b lp_column_loaded rsens=100k cacross={cacross_extra}
+
+xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
+cout out 0 0.2p
+
+.save v(out) v(vdd)
+
+.control
+set num_threads=1
+
+* Run the fixture's 2 pF column first, then 50 pF from the pad to vss, across
+* the sensor, and split between them. Each case starts again from en.
+foreach case 0 1 2 3
+  if $case = 0
+    alterparam cpad_extra = 0
+    alterparam cacross_extra = 0
+  end
+  if $case = 1
+    alterparam cpad_extra = 50e-12
+    alterparam cacross_extra = 0
+  end
+  if $case = 2
+    alterparam cpad_extra = 0
+    alterparam cacross_extra = 50e-12
+  end
+  if $case = 3
+    alterparam cpad_extra = 25e-12
+    alterparam cacross_extra = 25e-12
+  end
+  reset
+  tran 2n 23.5u
+
+  * count 8 periods once settled
+  compose window_key values $case
+  compose window_start values 17u
+  compose window_end values 23.5u
+  compose periods values 8
+  .include $ROOT/benches/windows.ctl
+end
+.endc
+.end

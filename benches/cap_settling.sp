@@ -1,0 +1,48 @@
+lapperiod settling from 100 kOhm into a 1 MOhm column of 50 pF
+.include $ROOT/cells/lapperiod.spice
+.include $ROOT/benches/fixture.spice
+
+* step at 18 us, break-before-make
+.param tstep=18u
+
+* supply and inputs
+vdd vdd 0 {vdd}
+xen en lp_enable
+xsel vdd sel0 sel1 sel2 sel3 sel4 lp_pad_select
+
+* two columns on the pad
+* The extra 50 pF sits across the 1 MOhm sensor, the hardest of the three cases,
+* because the closing array switch lifts it by VDD/3 and pushes some 30 pC into sum.
+xpad sens vdd 0 lp_pad
+vc1 c1x 0 pwl(0 0 {tstep} 0 {tstep+2n} {vdd})
+vc2 c2x 0 pwl(0 {vdd} {tstep+10n} {vdd} {tstep+12n} 0)
+rc1 c1x c1_b 500
+rc2 c2x c2_b 500
+xcol1 vdd sens c1_b lp_column rsens=100k
+xcol2 vdd sens c2_b lp_column_loaded rsens=1meg cacross=50e-12
+
+xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
+cout out 0 0.2p
+
+.save v(out) v(vdd)
+
+.control
+set num_threads=1
+tran 2n 130u
+let half = v(vdd)[0] / 2
+
+* write every rising edge of out from 12 us on
+let edge = 1
+let previous = 0
+let t_edge = -1
+while edge < 400
+  meas tran t_edge when v(out)=$&half rise=$&edge from=12u
+  if t_edge <= previous
+    break
+  end
+  echo "$&t_edge" >> edges.dat
+  let previous = t_edge
+  let edge = edge + 1
+end
+.endc
+.end
