@@ -25,8 +25,9 @@ cout out 0 0.2p
 .control
 set num_threads=1
 
-* Run the fixture's 2 pF column first, then 50 pF from the pad to vss, across
-* the sensor, and split between them. Each case starts again from en.
+* Run the fixture's 2 pF column first, then 50 pF more from the pad to vss,
+* across the sensor, and split between them. Each case starts again from en,
+* because the pad's capacitance can't be switched like a column.
 foreach case 0 1 2 3
   if $case = 0
     alterparam cpad_extra = 0
