@@ -6,6 +6,7 @@ module lp_model #(
   parameter real RATIO     = 2.0 / 3.0, // divider tap vcm / vdd
   parameter real R_GATE    = 100.0,    // pad or ladder gate at vcm, ohm
   parameter real R_ARRAY   = 100.0,    // bench array switch in series with sens, ohm
+  parameter real R_SERIES  = 5.0e3,    // series resistor of the pad path only, ohm
   parameter real R_TAP     = 100.0,    // tap switch in series with the ladder, ohm
   parameter real R_LOOP    = 0.0,      // integrator tracking less summing-node recovery, ohm
   parameter real R_UNIT    = 50.0e3,   // ladder unit at the corner, ohm
@@ -34,7 +35,7 @@ module lp_model #(
     real conductance;
     conductance = 0.0;
     if (sel[0] && sens < R_OPEN && sens >= 0.0)
-      conductance += 1.0 / (sens + R_ARRAY + R_GATE + R_LOOP);
+      conductance += 1.0 / (sens + R_ARRAY + R_SERIES + R_GATE + R_LOOP);
     for (int tap = 1; tap <= 4; tap++)
       if (sel[tap])
         conductance += 1.0 / (R_UNIT * (2.0 ** tap) + R_TAP + R_GATE + R_LOOP);

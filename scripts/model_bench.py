@@ -253,8 +253,9 @@ def parameters(figures, vdd):
     return {
         "CSW": figures["csw_pf"] * 1e-12,
         "RATIO": figures["ratio"],
-        "R_GATE": figures["r_gate_ohm"],
+        "R_GATE": figures["r_gate_ohm"] - figures["r_series_ohm"],
         "R_ARRAY": figures["r_array_ohm"],
+        "R_SERIES": figures["r_series_ohm"],
         "R_TAP": figures["r_tap_ohm"],
         "R_LOOP": figures["r_loop_ohm"],
         "R_UNIT": figures["r_unit_ohm"],
@@ -306,7 +307,7 @@ def run_model(folder, values, rsens, stop_us, step=None):
 
 def model_period(folder, values, rsens, settle=40, periods=64):
     """mean output period over 64 periods after settling, and the largest deviation in %"""
-    output_period = 2 * values["CSW"] * (rsens + 2e3) * values["RATIO"] / (1 - values["RATIO"]) * 2
+    output_period = 2 * values["CSW"] * (rsens + 6e3) * values["RATIO"] / (1 - values["RATIO"]) * 2
     stop_us = 12 + (settle + periods + 4) * output_period * 1e6
     edges, _ = run_model(folder, values, rsens, stop_us)
     if len(edges) < settle + periods + 1:

@@ -7,7 +7,7 @@ module lp_counter_tb;
   localparam int  SETTLE    = 16384;
   localparam int  FULL      = 65535;
   localparam real OPEN_OHM  = 1.0e9;
-  localparam real PATH_OHM  = 200.0;   // model R_ARRAY + R_GATE
+  localparam real PATH_OHM  = 5200.0;  // model R_ARRAY + R_SERIES + R_GATE
   localparam real TAP_OHM   = 200.0;   // model R_TAP + R_GATE
 
   // stimulus

@@ -7,6 +7,7 @@ module tb_model;
   parameter real RATIO = 2.0 / 3.0;
   parameter real R_GATE = 100.0;
   parameter real R_ARRAY = 100.0;
+  parameter real R_SERIES = 5.0e3;
   parameter real R_TAP = 100.0;
   parameter real R_LOOP = 0.0;
   parameter real R_UNIT = 50.0e3;
@@ -25,7 +26,7 @@ module tb_model;
   logic out;
 
   lp_model #(
-    .CSW(CSW), .RATIO(RATIO), .R_GATE(R_GATE), .R_ARRAY(R_ARRAY), .R_TAP(R_TAP),
+    .CSW(CSW), .RATIO(RATIO), .R_GATE(R_GATE), .R_ARRAY(R_ARRAY), .R_SERIES(R_SERIES), .R_TAP(R_TAP),
     .R_LOOP(R_LOOP), .R_UNIT(R_UNIT), .VOS(VOS), .ALPHA(ALPHA), .F_TOP(F_TOP)
   ) dut (
     .vdd(vdd), .vss(vss), .sens(sens), .en(en), .sel(sel), .out(out)
