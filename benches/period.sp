@@ -16,7 +16,7 @@ xcol vdd sens col_b lp_column rsens=300k
 xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
 cout out 0 0.2p
 
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(en)
 
 .control
 set num_threads=1
@@ -60,6 +60,28 @@ else
   echo "period_us = $&period_us"
   echo "gain_error_pct = $&gain_error_pct"
   echo "swing_pct = $&swing_pct"
+
+  * first rising edges of out after en rises
+  let t_en = -1
+  let t_rise1 = -1
+  let t_rise2 = -1
+  meas tran t_en when v(en)=$&half rise=1
+  if t_en > 0
+    meas tran t_rise1 when v(out)=$&half rise=1 from=$&t_en
+    meas tran t_rise2 when v(out)=$&half rise=2 from=$&t_en
+  end
+  if t_en < 0 or t_rise1 <= t_en or t_rise2 <= t_rise1
+    echo "period: ERROR no first edges of out after en rises"
+  else
+    * Count the delay in oscillator cycles of the settled loop, half an output period each.
+    let first_edge_cycles = (t_rise1 - t_en) / (period_us * 1e-6 / 2)
+    let first_period_us = (t_rise2 - t_rise1) * 1e6
+    let first_period_change_pct = (first_period_us / period_us - 1) * 100
+    let first_period_dev_pct = abs(first_period_change_pct)
+    echo "first edge of out $&t_rise1 s, first period $&first_period_us us ($&first_period_change_pct %)"
+    echo "first_edge_cycles = $&first_edge_cycles"
+    echo "first_period_dev_pct = $&first_period_dev_pct"
+  end
 end
 .endc
 .end

@@ -42,10 +42,10 @@ xms3 sn trig vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 xmsetp set trig vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmsetn set trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Reset latch, q = NOR(clear, qb, en_b) so that it starts cleared
-* minimum NOR gates
-xmq1 q1 clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmq2 q2 en_b q1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* Reset latch, q = NOR(en_b, clear, qb) so that it starts cleared
+* minimum NOR gates, en_b at the supply end so that clear and set sit alike in the drawn pair
+xmq1 q1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmq2 q2 clear q1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmq3 q qb q2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmq4 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmq5 q en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -151,7 +151,7 @@ xmphtbn pht_b xfer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * The master is open during the transfer phase and the slave during the ground
 * phase, so no edge race is possible and every node is driven at all times.
 * Transmission-gate latches flipped back now and then as the phases handed over.
-* minimum NAND gates, en clears the slave
+* minimum NAND gates, en clears the master and the slave
 * master set, ms = NAND(d, xfer), d = tsb
 xtmsp1 ms tsb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtmsp2 ms xfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -167,18 +167,22 @@ xtmqp1 mq ms vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 xtmqp2 mq mqb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtmqn1 mq ms tmq_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtmqn2 tmq_s1 mqb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* mqb = NAND(mr, mq)
+* mqb = NAND(mr, mq, en), so en low clears the master too and the slave copies a low mq as en rises
 xtmqbp1 mqb mr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtmqbp2 mqb mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtmqbp3 mqb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* en in the middle of the stack, so the cross-coupled inputs sit alike in the drawn pair
 xtmqbn1 mqb mr tmqb_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtmqbn2 tmqb_s1 mq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtmqbn2 tmqb_s1 en tmqb_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtmqbn3 tmqb_s2 mq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * slave set, ss = NAND(mq, gph, en)
 xtssp1 ss mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtssp2 ss gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtssp3 ss en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtssn1 ss mq tss_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtssn2 tss_s1 gph tss_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtssn3 tss_s2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* en at the output end, so gph sits beside the reset gate's gph in the drawn pair
+xtssn1 ss en tss_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtssn2 tss_s1 mq tss_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtssn3 tss_s2 gph vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * slave reset, sr = NAND(ss, gph)
 xtsrp1 sr ss vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtsrp2 sr gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -193,9 +197,10 @@ xtsqn2 tsq_s1 tsb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xtsqbp1 tsb sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtsqbp2 tsb tq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtsqbp3 tsb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* en in the middle of the stack, as in the master
 xtsqbn1 tsb sr tsqb_s1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtsqbn2 tsqb_s1 tq tsqb_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xtsqbn3 tsqb_s2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtsqbn2 tsqb_s1 en tsqb_s2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xtsqbn3 tsqb_s2 tq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Output buffer
 * minimum first stage
@@ -255,6 +260,7 @@ cw_tms_s1 tms_s1 vss 0.5f
 cw_tmr_s1 tmr_s1 vss 0.5f
 cw_tmq_s1 tmq_s1 vss 0.5f
 cw_tmqb_s1 tmqb_s1 vss 0.5f
+cw_tmqb_s2 tmqb_s2 vss 0.5f
 cw_tss_s1 tss_s1 vss 0.5f
 cw_tss_s2 tss_s2 vss 0.5f
 cw_tsr_s1 tsr_s1 vss 0.5f
