@@ -2,8 +2,8 @@ lp_vco oscillator with its lp_sc load
 
 .csparam vsupply = {vdd}
 
-* Tight tolerance keeps the edge timing of the starved delays repeatable from cycle to cycle.
-.option reltol=1e-4
+* Tight tolerance and gear integration, as in the converter benches, keep the edge timing of the starved delays repeatable.
+.option reltol=1e-4 method=gear
 
 * Supply and bias
 vsup vdd 0 {vdd}

@@ -10,8 +10,9 @@ xmenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * Bias diode
 * 1 uA at about 0.2 V of overdrive, long for mirror accuracy
 xmbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Hold the mirror gates with about 0.15 pF, because the starved stages kick the bias line as they switch and would move each other's delays.
-xmbcap vss ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Hold the mirror gates with about 0.5 pF, because the starved stages kick the bias line as they switch and would move each other's delays.
+* The wider mirrors for the extracted loads dipped ib by some 60 mV at each one-shot with the first 0.15 pF.
+xmbcap vss ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=1.015 as=2.03 pd=0.58 ps=15.16
 
 * V-to-I
 * power-down switch, 10 mV drop at the top current
@@ -26,9 +27,10 @@ xct ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmrst ramp rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Schmitt trigger
-* long PMOS only hold trig high, so the slow ramp draws little crowbar current
-xms4 sp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xms5 trig ramp sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Long PMOS hold trig high, so the slow ramp draws little crowbar current. L 0.5 rather than 1, because trig
+* carries some 19 fF of extracted wiring and must release set within the ground phase at slow_cold.
+xms4 sp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms5 trig ramp sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * feedback for the falling threshold
 xms6 sp trig vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * input pair sets the rising threshold near 0.85 V against the weak feedback device
@@ -81,12 +83,14 @@ xmg4 gph xfer_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 * minimum inverter
 xmxd1p xd1 xfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmxd1n xd1 xfer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Starve the pull-down from the bias mirror, so the gap follows the bias current into a few fF and not the corner's gate delay.
+* Starve the pull-down from the bias mirror, so the gap follows the bias current and not the corner's gate delay.
 * The mirror sits on the output side of its switch to keep charge sharing with the switch node out of the delay.
+* The switch node is routed to the mirror row, and with the switch above the mirror it took 40 % of xd2 at once.
 xmxd2p xd2 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmxd2n xd2s xd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 uA mirror, more than the other gap for the heavier load behind xd2, sized with the wire loads for a gap near 3.5 ns
-xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* About 25 fF of extracted wiring sits on xd2, and the mirror runs near threshold, where L 2 gave a third of its ratio.
+* L 0.5 gives more current for its gate charge on ib, because the gap needs only its 2 ns floor, not an exact ratio.
+xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=4.06 as=6.09 pd=1.16 ps=15.74
 * clears the delay while en is low, when the bias is off
 xmxd2e xd2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum inverters
@@ -102,8 +106,8 @@ xmgd1n gd1 gph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * starved like the other gap delay
 xmgd2p gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgd2n gd2s gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 4 uA mirror of the bias diode, sized with the wire loads for a gap near 3.5 ns
-xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sized and drawn like the other gap mirror
+xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=4.06 as=6.09 pd=1.16 ps=15.74
 * minimum inverters
 xmgd3p gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmgd3n gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -114,8 +118,8 @@ xmgd4n gph_late gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 * starved pull-down discharges the pulse capacitor
 xmos1p osn gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmos1n oss gph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.25 uA mirror of the bias diode, with L 0.75 um below for a ground phase of about 13 ns with the wire loads
-xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=1.25 l=2 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* L 2 like the diode, so the ground phase follows the bias current; W 12 for about 12.5 ns with the extracted wiring on osn
+xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 * holds the pulse node low while en is low, when the bias is off
 xmos1e osn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Use a gate capacitor for the pulse, because it stays in inversion over the swing and misses the 11 % MIM corners that would widen the pulse range.
@@ -209,63 +213,5 @@ xmo1n out1 tq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * under 1 ns edges into 0.2 pF
 xmo2p out out1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmo2n out out1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Wire loads, 5 fF on nets across the cell, 2 fF within a gate group, 0.5 fF between stacked devices
-cw_en_b en_b vss 5f
-cw_gph gph vss 5f
-cw_xfer xfer vss 5f
-cw_ramp ramp vss 2f
-cw_trig trig vss 2f
-cw_set set vss 2f
-cw_q q vss 2f
-cw_qb qb vss 2f
-cw_ground_b ground_b vss 2f
-cw_ground ground vss 2f
-cw_xd1 xd1 vss 2f
-cw_xd2 xd2 vss 2f
-cw_xd3 xd3 vss 2f
-cw_xfer_late xfer_late vss 2f
-cw_gd1 gd1 vss 2f
-cw_gd2 gd2 vss 2f
-cw_gd3 gd3 vss 2f
-cw_gph_late gph_late vss 2f
-cw_osn osn vss 2f
-cw_clear clear vss 2f
-cw_rst1 rst1 vss 2f
-cw_rst rst vss 2f
-cw_gph_b gph_b vss 2f
-cw_xfer_b xfer_b vss 2f
-cw_ms ms vss 2f
-cw_mr mr vss 2f
-cw_mq mq vss 2f
-cw_mqb mqb vss 2f
-cw_ss ss vss 2f
-cw_sr sr vss 2f
-cw_tq tq vss 2f
-cw_tsb tsb vss 2f
-cw_out1 out1 vss 2f
-cw_vsrc vsrc vss 0.5f
-cw_sp sp vss 0.5f
-cw_sn sn vss 0.5f
-cw_q1 q1 vss 0.5f
-cw_q2 q2 vss 0.5f
-cw_qb1 qb1 vss 0.5f
-cw_gr1 gr1 vss 0.5f
-cw_x1 x1 vss 0.5f
-cw_g1 g1 vss 0.5f
-cw_xd2s xd2s vss 0.5f
-cw_gd2s gd2s vss 0.5f
-cw_oss oss vss 0.5f
-cw_tms_s1 tms_s1 vss 0.5f
-cw_tmr_s1 tmr_s1 vss 0.5f
-cw_tmq_s1 tmq_s1 vss 0.5f
-cw_tmqb_s1 tmqb_s1 vss 0.5f
-cw_tmqb_s2 tmqb_s2 vss 0.5f
-cw_tss_s1 tss_s1 vss 0.5f
-cw_tss_s2 tss_s2 vss 0.5f
-cw_tsr_s1 tsr_s1 vss 0.5f
-cw_tsq_s1 tsq_s1 vss 0.5f
-cw_tsqb_s1 tsqb_s1 vss 0.5f
-cw_tsqb_s2 tsqb_s2 vss 0.5f
 
 .ends lp_vco

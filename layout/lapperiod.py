@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import core
+import vco
 
 
 def main():
@@ -16,6 +17,9 @@ def main():
     core.draw_sc(out)
     core.draw_integrator(out)
     core.draw_mux(out)
+
+    # oscillator
+    vco.draw_vco(out)
 
 
 if __name__ == "__main__":
