@@ -91,7 +91,7 @@ for entry in $cases; do
   name=${entry/:/_}
   log="$work/$name/out/spec/period/tt/run.log"
   value=$(sed -n -E 's/^period_us = ([0-9.eE+-]+)$/\1/p' "$log" 2>/dev/null | tail -n 1)
-  spread=$(sed -n -E 's/^period_dev_pct = ([0-9.eE+-]+)$/\1/p' "$log" 2>/dev/null | tail -n 1)
+  spread=$(sed -n -E 's/^period_dev_pct = ([0-9.eE+-]+)$/\1/p' "${log%run.log}post.log" 2>/dev/null | tail -n 1)
   if [ -z "$value" ] || [ -z "$spread" ]; then
     echo "convergence: $name printed no period_us or period_dev_pct (see $work/$name/sim.log)" >&2
     failed=1
