@@ -5,6 +5,7 @@ from pathlib import Path
 
 import bias
 import core
+import vco
 
 
 def main():
@@ -20,6 +21,7 @@ def main():
 
     # drawn after the core
     bias.draw_bias(out)
+    vco.draw_vco(out)
 
 
 if __name__ == "__main__":
