@@ -59,9 +59,9 @@ xmqb3 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmqb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ground request, low while q is set or en is low
-* minimum NOR gate
-xmgr1 gr1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmgr2 ground_b en_b gr1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* NOR gate, 1.68 um series PMOS, because its rise ends the ground phase
+xmgr1 gr1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmgr2 ground_b en_b gr1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmgr3 ground_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgr4 ground_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum inverter
@@ -69,63 +69,65 @@ xmgrp ground ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xmgrn ground ground_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Non-overlap gates, xfer = NOR(ground, gph_late) and gph = NOR(ground_b, xfer_late)
-* 2 um series PMOS for the fan-out of each phase
-xmx1 x1 ground vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx2 xfer gph_late x1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 um series PMOS, because each rise closes a gap through some 35 fF of extracted wiring
+xmx1 x1 ground vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmx2 xfer gph_late x1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmx3 xfer ground vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmx4 xfer gph_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmg1 g1 ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmg2 gph xfer_late g1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg1 g1 ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2 gph xfer_late g1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmg3 gph ground_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmg4 gph xfer_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Gap delay after xfer falls
-* minimum inverter
-xmxd1p xd1 xfer vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmxd1n xd1 xfer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 2x inverter drives the wider switch below
+xmxd1p xd1 xfer vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmxd1n xd1 xfer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * Starve the pull-down from the bias mirror, so the gap follows the bias current and not the corner's gate delay.
 * The mirror sits on the output side of its switch to keep charge sharing with the switch node out of the delay.
 * The switch node is routed to the mirror row, and with the switch above the mirror it took 40 % of xd2 at once.
 xmxd2p xd2 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmxd2n xd2s xd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.5 um switch, so that it adds little to the gap at slow_cold
+xmxd2n xd2s xd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * About 25 fF of extracted wiring sits on xd2, and the mirror runs near threshold, where L 2 gave a third of its ratio.
 * L 0.5 gives more current for its gate charge on ib, because the gap needs only its 2 ns floor, not an exact ratio.
-xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=4.06 as=6.09 pd=1.16 ps=15.74
+* W 16 sets about 2.5 ns at fast_hot; at slow_cold the gate delays of the chain dominate the gap.
+xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * clears the delay while en is low, when the bias is off
 xmxd2e xd2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* minimum inverters
-xmxd3p xd3 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The first inverter's 3 um PMOS trips early on the slow falling edge of the starved node, then a 2x inverter.
+xmxd3p xd3 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmxd3n xd3 xd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmxd4p xfer_late xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmxd4n xfer_late xd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmxd4p xfer_late xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmxd4n xfer_late xd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Gap delay after gph falls
-* minimum inverter
-xmgd1p gd1 gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmgd1n gd1 gph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* starved like the other gap delay
+* 2x inverter drives the wider switch below
+xmgd1p gd1 gph vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmgd1n gd1 gph vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* starved like the other gap delay, with the same switch
 xmgd2p gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgd2n gd2s gd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgd2n gd2s gd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * sized and drawn like the other gap mirror
-xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=4.06 as=6.09 pd=1.16 ps=15.74
-* minimum inverters
-xmgd3p gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* skewed and 2x inverters as in the other gap delay
+xmgd3p gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmgd3n gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgd4p gph_late gd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmgd4n gph_late gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgd4p gph_late gd3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmgd4n gph_late gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * One-shot, clear rises a fixed time after gph
 * starved pull-down discharges the pulse capacitor
 xmos1p osn gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmos1n oss gph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* L 2 like the diode, so the ground phase follows the bias current; W 12 for about 12.5 ns with the extracted wiring on osn
-xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+* L 2 like the diode, so the ground phase follows the bias current; W 9 for about 11 ns at fast_hot with the extracted wiring on osn
+xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=1.305 as=2.61 pd=0.58 ps=10.16
 * holds the pulse node low while en is low, when the bias is off
 xmos1e osn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Use a gate capacitor for the pulse, because it stays in inversion over the swing and misses the 11 % MIM corners that would widen the pulse range.
 xcos vss osn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum inverter
-xmos2p clear osn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* 3 um PMOS trips early on the slow falling edge of osn, which takes some 2 ns off the ground phase at slow_cold
+xmos2p clear osn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmos2n clear osn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ramp reset driver

@@ -19,14 +19,14 @@ ROWS = [
            ("xmgr1", "xmgr2"), ("xmgrp",),
            ("xmx1", "xmx2"), ("xmg2", "xmg1")]),
     # gap delays and one-shot around the mirrors that starve them
-    ("n", [("xmxd1n", "xmxd2n", "xd1"), ("xmxd2e",), ("xmxd3n", "xmxd4n", "xd3"),
-           ("xmgd1n", "xmgd2n", "gd1"), ("xmgd3n", "xmgd4n", "gd3"),
+    ("n", [("xmxd1n",), ("xmxd2n",), ("xmxd2e",), ("xmxd3n",), ("xmxd4n",),
+           ("xmgd1n",), ("xmgd2n",), ("xmgd3n",), ("xmgd4n",),
            ("xmos1e", "xmos1n", "osn"), ("xmos2n",), ("xcos",)]),
     # starved-delay and one-shot mirrors beside the bias diode, fingers parallel to it
     ("n", [("xmos1b*2", "oss"), ("xmxd2b*4", "xd2s"), ("xmbias",), ("xmgd2b*4", "gd2s"), ("xmbcap*2", "vss")]),
-    ("p", [("xmxd1p",), ("xmxd2p",), ("xmxd3p", "xmxd4p", "xd3"),
-           ("xmgd1p",), ("xmgd2p",), ("xmgd3p", "xmgd4p", "gd3"),
-           ("xmos1p", "xmos2p", "osn")]),
+    ("p", [("xmxd1p",), ("xmxd2p",), ("xmxd3p",), ("xmxd4p",),
+           ("xmgd1p",), ("xmgd2p",), ("xmgd3p",), ("xmgd4p",),
+           ("xmos1p",), ("xmos2p",)]),
     # ramp reset driver, phase and output buffers
     ("n", [("xmr1n", "xmr2n", "rst1"), ("xmb1n", "xmb2n", "gph_b"),
            ("xmphgn", "xmphgbn", "phg"), ("xmphtn", "xmphtbn", "pht"),
