@@ -73,7 +73,7 @@ model-records: setup layout
 # datasheet plots from the last sign-off run
 plots: setup layout
 	@$(PYTHON) scripts/plots.py build/signoff/lapperiod
-	@$(PYTHON) scripts/layout_png.py build/gds doc/core_layout.png
+	@$(PYTHON) scripts/layout_png.py build/gds doc/cells_layout.png
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Picture of the drawn core"""
+"""Picture of the drawn cells"""
 
 import os
 import sys
@@ -7,17 +7,17 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["lp_integrator", "lp_sc", "lp_mux", "lp_divider", "lp_ladder"]
+CELLS = ["lp_integrator", "lp_sc", "lp_mux", "lp_divider", "lp_ladder", "lp_vco", "lp_bias"]
 SHOWN = [(64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (66, 13)]
 
 
 def main():
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
-    png = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png")
+    png = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/cells_layout.png")
 
     # place the cells side by side
     layout = db.Layout()
-    top = layout.create_cell("lapperiod_core")
+    top = layout.create_cell("lapperiod_cells")
     x = 0.0
     for name in CELLS:
         print(f"layout_png: reading {gds / name}.gds")
@@ -26,7 +26,7 @@ def main():
         box = cell.dbbox()
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x - box.left, -box.bottom))))
         x += box.width() + 20.0
-    merged = gds.parent / "lapperiod_core.gds"
+    merged = gds.parent / "lapperiod_cells.gds"
     layout.write(str(merged))
 
     # draw the main layers only

@@ -84,7 +84,7 @@ Every figure below comes from the CI run named here, `signoff run` on both confi
 
 The drawn core passes Magic DRC with zero errors and matches its schematics in netgen LVS. Its five cells take 98144 um2 of bounding box (lp_integrator 66258, lp_divider 11035, lp_ladder 9894, lp_mux 8905 and lp_sc 2053 um2). The counter takes 5242.5 um2 of placed cells in the stock flow.
 
-![Drawn core: lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder](doc/core_layout.png)
+![Drawn cells: lp_integrator, lp_sc, lp_mux, lp_divider, lp_ladder, lp_vco and lp_bias](doc/cells_layout.png)
 
 ## Sensor array switch
 

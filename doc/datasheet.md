@@ -190,4 +190,4 @@ The drawn core holds lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder, eac
 | Core, sum of the cells | 98144 |
 | lp_counter, placed by the stock flow without fill and taps | 5242.5 |
 
-![Drawn core](core_layout.png)
+![Drawn cells](cells_layout.png)
