@@ -176,11 +176,11 @@ The stability bench opens the loop across Ci with a replica of its 49 units, so 
 
 ### Extra output edge from the toggle
 
-The divide-by-two's latch nodes carried only device capacitance. A 2 ns trapezoidal step landed the slave, then the master, in their other stable state as the Schmitt trigger switched, with no input of the toggle moving. Every internal net of lp_vco now carries an estimated wire load (5 fF on nets that cross the cell, 2 fF within a gate group and on the eight latch nodes, 0.5 fF between stacked devices), and ngspice integrates with gear at a 2 ns step. The convergence check in runs/convergence.md (period bench at tt, trap and gear at 2 ns and 1 ns) moved the period by less than the bench's print resolution of about 0.0007 % when the step was halved.
+The divide-by-two's latch nodes carried only device capacitance. A 2 ns trapezoidal step landed the slave, then the master, in their other stable state as the Schmitt trigger switched, with no input of the toggle moving. Every internal net of lp_vco now carries an estimated wire load (5 fF on nets that cross the cell, 2 fF within a gate group and on the eight latch nodes, 0.5 fF between stacked devices), and ngspice integrates with gear at a 2 ns step. The convergence check in runs/convergence.md (period bench at tt, trap and gear at 2 ns and 1 ns) moved the period by less than the bench's print resolution of about 0.0007 % when the step was halved. Since lp_vco is drawn, its extraction supplies those loads, and the check was run again on the extracted oscillator (runs/convergence.md).
 
 ### Transfer phase short after the wire loads
 
-The loads on the starved delay and pulse nodes widened the non-overlap gaps (gap_open from 3.16 to 4.66 ns at tt) and the ground phase (13.8 to 15.7 ns), which pulled the transfer phase at 6.5 MHz down to 128.1 ns at tt and 126.6 ns at fast_hot, under the 130 ns row. The gap-delay mirrors went from 1.8 and 1.5 uA to 5 and 4 uA, the one-shot mirror from 1 to 1.25 uA, and the pulse capacitor from L 1 to 0.75 um, which brings the transfer phase back to 131.6 to 133.3 ns. The bench's 0.5 % frequency tolerance at 6.5 MHz leaves about 0.8 ns of scatter in that figure, so the margin of 1.55 ns at fast_hot is thin.
+The loads on the starved delay and pulse nodes widened the non-overlap gaps (gap_open from 3.16 to 4.66 ns at tt) and the ground phase (13.8 to 15.7 ns), which pulled the transfer phase at 6.5 MHz down to 128.1 ns at tt and 126.6 ns at fast_hot, under the 130 ns row. The gap-delay mirrors went from 1.8 and 1.5 uA to 5 and 4 uA, the one-shot mirror from 1 to 1.25 uA, and the pulse capacitor from L 1 to 0.75 um, which brings the transfer phase back to 131.6 to 133.3 ns. The bench's 0.5 % frequency tolerance at 6.5 MHz leaves about 0.8 ns of scatter in that figure, so the margin of 1.55 ns at fast_hot is thin. The extracted oscillator replaced those loads, see Oscillator wiring far above its estimates.
 
 ### Leakage bench numerics
 
@@ -218,12 +218,38 @@ The counter's netlist on the kit's cells holds about 25000 equations, and ngspic
 
 The counter deck takes the Yosys netlist, without the clock-tree and hold buffers that the stock flow adds (27 more cells in the routed design), and the kit's cell netlists carry no junction areas on their transistors. Both make the counter's current read somewhat low. The row reads 59.5 uA against 90 uA, but the counter's share of it does not come from a routed, extracted netlist.
 
+### Phase margin lost to the sensor's capacitance
+
+A chemiresistor array puts tens of pF on the pad, and it reached the summing node through only the array switch and the pad gate, some 200 ohm. At the integrator's crossover that capacitance sat in series with Ci as part of the load, so the feedback factor fell from about 0.83 to 0.27 with 50 pF. The stability bench read 58.9 degrees with 10 pF across the sensor at fast_hot and 48.1 degrees with 100 pF, and a column change into a 100 pF column rang for five periods at slow_cold. More GBW cannot restore the feedback factor within the current budget. A 5 kOhm res_high_po (w 1.41, l 20.5, one dummy at each end) now sits in lp_mux between the pad gate's inner half and sum, on the pad path only. Above about 30 kHz it holds the pad's capacitance off sum, and the gate's own junctions now sit behind it too, so the margin with the fixture's 2 pF rose from 74.1, 80.4 and 68.3 degrees to 81.4, 86.4 and 76.1 degrees at tt, slow_cold and fast_hot (stability bench in signoff/lapperiod_core.toml, extracted core, lp_vco and lp_bias still schematic). With 50 pF more on the pad in each of the three cases, the figures read 91 degrees or more.
+
+The resistor adds about 5 kOhm to R0, 1.7 % of the period at 300 kOhm. Csw was trimmed from 24.65 um to 24.4 um, and the period at 300 kOhm and tt reads 1.5000 us on the extracted cells (`signoff sim signoff/lapperiod.toml period --corner tt`, all seven cells extracted). The mux bench now measures the pad gate from sens to the node between the gate and the resistor, so its resistance rows still judge the gate alone, and it prints the resistor on its own (5000 ohm at tt, 5530 ohm at slow_cold and 4437 ohm at fast_hot). lp_model carries the resistor as R_SERIES on the pad path only. Its R_GATE had first taken the whole path from sens to sum, which would have put the resistor into the ladder path as well.
+
+With less capacitance on sum, linearity at fast_hot rose from 0.016 % to 0.081 % of reading, all of it at the 100 kOhm point (linearity bench at fast_hot, extracted core, lp_vco and lp_bias schematic). That is within the 0.10 % budget line for incomplete transfer at 100 kOhm, and the cause was not isolated.
+
+### False out edge as en rises
+
+With en low the ground phase is held high, so the toggle's slave latch was transparent and turned on as en rose, copying whatever its master held. The master had no en input. At fast_hot the master came out of power-down high, and out rose 0.5 ns after en, followed by a short and a long period (period bench on the schematic, `first_edge_cycles` 0.00074). At tt the master happened to power down low, so the edge did not show there. en now clears the master too, through a third input of its NAND mqb, and the first rising edge of out comes 10.7, 16.8 and 5.5 oscillator cycles after en at tt, slow_cold and fast_hot (period bench, all cells extracted). The first full period is still 41 to 51 % off the settled one, because the loop is still settling then, so it is printed as `first_period_dev_pct` and not judged.
+
+### Oscillator wiring far above its estimates
+
+Once drawn, lp_vco carried 63 fF on xd2, 48 fF on osn and 91 fF on xfer against the 2 to 5 fF of the estimated wire loads, which gave a 57 ns ground phase and 20 ns gaps at fast_hot. The risers and tracks were reordered so that each timing node runs nearest the device rows and between nets that are still while it moves, which cut xd2 to about 25 fF. The gap mirrors then ran near threshold, where W 24 and L 2 gave about 8 uA instead of 24 uA, and each one-shot pulled ib down by some 60 mV. The gap mirrors went to L 0.5 and the hold capacitor on ib from W 4 to W 14. A switch placed above its mirror shared 40 % of xd2's charge at once and made the phases race, so the mirror stays on the output side. At slow_cold above about 6 MHz the Schmitt trigger's L 1 pull-up released set only after clear had ended, and the reset latch set again, which doubled the ground pulse. Its PMOS are now L 0.5, and trig's riser lies nearest the rows.
+
+The transfer phase at 6.5 MHz then read 124.9 ns at slow_cold against its 130 ns row (vco bench in signoff/lapperiod_core.toml, extracted lp_vco). A probe of one cycle showed that the gaps at slow_cold were set by gate delays on the wired nets (1.25 ns in the non-overlap NOR, 0.5 to 0.8 ns in each inverter, 1.5 ns in the minimum switch under the starved mirror), and not by the mirror, while at fast_hot the starved stage set them. Doubling the mirror width lengthened the gap at slow_cold from 6.3 to 7.2 ns, because the wider switch-side node took longer to pull down. The NOR PMOS went from 2 to 4 um, the gap inverters to twice the minimum, the starved switches to 1.5 um, and the inverters after each slow node (xd2, gd2 and the pulse node osn) got a 3 um PMOS, so they trip early on the falling edge. The ground request NOR's PMOS went to 1.68 um. The mirrors were then set for the fast corner (gap mirrors W 16, one-shot mirror W 9). The vco bench reads a transfer phase of 132.9, 135.8 and 136.9 ns, a ground phase of 13.0, 11.4 and 11.1 ns and a smallest gap of 3.16, 2.67 and 2.48 ns at slow_cold, tt and fast_hot on the extracted cell.
+
+The oscillator with lp_sc draws 12.3, 14.3 and 19.9 uA at slow_cold, tt and fast_hot in the vco bench, over the plan's 8 uA for lp_vco and 4 uA for the phases and output, because every phase now drives the extracted wiring.
+
+### Bias drawn as four resistor units
+
+lp_bias's set resistor was one res_high_po of l 230 um, which would have made the cell some 240 um tall beside 65 um of device rows. It is now four units of l 56.58 um in series with a dummy at each end, sized so that the three extra heads keep the 52.1 kOhm of the single unit. The bias current moved by +0.03 % at tt on the schematic. On the extraction the start-up latch's node y carries 22.5 fF to vss against the 50 fF MIM that lifts it on a fast ramp. Start-up is clean on both ramps at every corner, 0.32 us at worst at slow_cold (startup bench in signoff/lapperiod_core.toml), but where that capacitance comes from was not traced.
+
 ## Open problems
 
 The corner crossings in runs/crossings.md were run before the integrator's second stage was widened, when the phase margin read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low. With the twenty-unit stage, the stability bench reads 68.2 to 79.3 degrees over the five crossings (`signoff sim runs/crossings.toml stability` on the extracted core). The other benches were not rerun at the crossings after that change.
 
 The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see above), and the supply row with mismatch holds at 0.109 % against 0.2 %.
 
-The transfer phase at 6.5 MHz is 131.6 ns at fast_hot against its 130 ns row, with about 0.8 ns of scatter in the bench's figure.
+The transfer phase at 6.5 MHz is 132.9 ns at slow_cold on the extracted oscillator against its 130 ns row, and the smallest gap 2.48 ns at fast_hot against 2 ns. Both come from one trade of the same gate delays, and the bench's frequency tolerance leaves about 0.8 ns of scatter in the transfer figure.
+
+The corner crossings were not rerun with the drawn oscillator and bias or with the pad's series resistor.
 
 With one path on, the mux adds 3.6 pF to the summing node at tt, and 0.45 pF with all paths off. The stability bench carries the real mux, ladder, pad and column, so this load is in its figure.
