@@ -6,8 +6,10 @@ stability and start-up at the worst corner with real loads, the logic's
 sequences, and the CPU time of the longest run. Each finding below shows a
 failing case in the plan as it stood. The plan was then fixed, and no limit
 was eased. The last column names the test or run that covers the finding. A
-figure there names its run and says whether it comes from the schematic,
-the extracted core, the RTL or the model.
+figure there comes from the CI run named in the README (commit 2f30118),
+with every analog cell extracted, unless the entry names another run, and
+says whether it comes from the extracted cells, the schematic, the RTL or
+the model.
 
 First review
 ------------
@@ -28,7 +30,7 @@ First review
      - high
      - pfet_01v8_lvt mirror and second stage. The stability bench prints the
        first-stage node voltages.
-     - Stability bench at every corner, with the first-stage node voltages printed. At slow_cold (the CI run of commit d2238eb, schematic) the tail sits at 0.43 V and d1 at 0.92 V with 74.5 degrees of phase margin.
+     - Stability bench at every corner, with the first-stage node voltages printed. At slow_cold (the CI run of commit 2f30118, every cell extracted) the tail sits at 0.43 V and d1 at 0.92 V with 86.5 degrees of phase margin.
    * - 2
      - An integrator offset moves the period by 4.5 Vos / VDD. A 3-sigma
        mismatch offset of 2 to 4 mV costs 0.1 to 0.2 % of the supply row,
@@ -36,8 +38,8 @@ First review
      - high
      - Input pair sized for about 1 mV at 3 sigma, systematic offset under
        0.5 mV, chopping in step with the toggle once the corners close.
-     - Project row supply_mismatch: at most 0.117 % of period change in
-       10 mismatch samples at tt (the CI run of commit bca9690, extracted core). The integrator's offset is 2.7 mV
+     - Project row supply_mismatch: at most 0.110 % of period change in
+       10 mismatch samples at tt (the CI run of commit 2f30118, every cell extracted). The integrator's offset is 2.7 mV
        at 3 sigma, over the 1 mV budget, and chopping is not built (see the
        design notes).
    * - 3
@@ -47,7 +49,7 @@ First review
      - high
      - pfet_01v8_lvt gates, R_mux under 150 ohm at slow_cold with under 50 ohm
        of change, array switch W 40 um.
-     - Project rows on the mux bench: 103 ohm at slow_cold and 38 ohm of change across the supply (the CI run of commit d2238eb, schematic). The supply row reads 0.023 % at tt and 0.029 % at slow_cold, and 2.50 % at fast_hot, which is open (see the design notes).
+     - Project rows on the mux bench: 103 ohm at slow_cold and 38 ohm of change across the supply (the CI run of commit 2f30118, every cell extracted). The supply row reads 0.022 %, 0.030 % and 0.011 % at tt, slow_cold and fast_hot.
    * - 4
      - A counter of 70 flip-flops clocked at 50 MHz draws about 100 uA, so the
        IP would draw about 165 uA against 90 uA, and an analog-only bench
@@ -55,9 +57,9 @@ First review
      - high
      - Only the synchronizer, edge detector and running count are clocked
        every cycle. The counter's netlist runs in the isupply bench.
-     - supply_current reads 59.5 uA at tt with the sensor, of which the
-       counter's synthesized netlist on the kit's cells draws 19.1 uA at
-       50 MHz (the CI run of commit bca9690, extracted core). Five clock gates hold every register group but the
+     - supply_current reads 68.3 uA at tt with the sensor, of which the
+       counter's synthesized netlist on the kit's cells draws 18.9 uA at
+       50 MHz (the CI run of commit 2f30118, every cell extracted). Five clock gates hold every register group but the
        synchronizers, the edge detector and the running count.
    * - 5
      - With an open sensor or a pad shorted to vss the VCO sits at its floor,
@@ -67,7 +69,7 @@ First review
        Every window ends at 65535 cycles.
      - Project row vco_floor: the oscillator stops at vctl = vdd - 0.25 V at
        every corner, and open_sensor_static and pad_short_static read at least
-       2212 us without an out edge against the 1311 us time-out (the CI run of commit bca9690, extracted core).
+       1827 us without an out edge against the 1311 us time-out (the CI run of commit 2f30118, every cell extracted).
        The counter's time-out starts with the wait for the opening edge. The
        logic bench's open-sensor case reads 65535 with overflow and valid,
        with time-outs exactly 65535 cycles apart (logic bench, around the
@@ -86,10 +88,11 @@ First review
      - high
      - R0 = R_mux + R_array - 1 / (2 pi GBW Ci), and the model takes R_array.
      - The model bench reads the mean deviation of the summing node from a
-       block simulation, -270 / -307 / -203 ohm at tt, slow_cold and
+       block simulation, -0.40 / -0.42 / -0.26 mV at tt, slow_cold and
        fast_hot, so the recovery term does enter with a negative sign. The
-       tracking term of finding 17 outweighs it, and the model row reads
-       0.00211 / 0.00108 / 0.00356 % at tt, slow_cold and fast_hot (the CI run of commit bca9690, extracted core).
+       tracking term of finding 17 outweighs it (R_loop 212 / 345 / 198 ohm),
+       and the model row reads 0.026 / 0.015 / 0.028 % at tt, slow_cold and
+       fast_hot (the CI run of commit 2f30118, every cell extracted).
    * - 8
      - The counter's only reset was en through two flip-flops, so with en tied
        high at power-up sel can come up as 00011 and join the pad to a tap.
@@ -99,7 +102,7 @@ First review
      - The reset test reads no unknown output after en low at power-up, and
        the logic bench's cases with en pulsed at a column change, en low in a
        window and clk_ref stopped during an en pulse give no failure (reset
-       and logic benches in Icarus, the CI run of commit bca9690, extracted core). With en tied high at power-up
+       and logic benches in Icarus, the CI run of commit 2f30118). With en tied high at power-up
        Icarus leaves 27 outputs unknown. The reset test prints that figure
        without judging it, and the datasheet asks for en low until vdd and
        clk_ref are valid. sel stayed one-hot in 64 random power-up states.
@@ -110,14 +113,14 @@ First review
      - medium
      - Load budgeted as 4.6 pF, nulling resistor, GBW 4 MHz with Ci = 40 pF,
        and the bench carries the full summing-node capacitance.
-     - Stability bench with the real mux, ladder, pad, sensor column, Csw and VCO on the summing node and vctl: 69.2, 74.5 and 63.5 degrees at tt, slow_cold and fast_hot (the CI run of commit d2238eb, schematic).
+     - Stability bench with the real mux, ladder, pad, sensor column, Csw and VCO on the summing node and vctl: 81.5, 86.5 and 76.2 degrees at tt, slow_cold and fast_hot (the CI run of commit 2f30118, every cell extracted).
    * - 10
      - At fast_hot the 100 kOhm tap is 89 kOhm and Csw is 12 % low, so a VCO
        that tops out at 5 MHz clamps the tap and the first ladder ratio reads
        1.96.
      - medium
      - VCO above 6.5 MHz at the lower rail at every corner.
-     - Project row vco_top: 23.4, 10.1 and 33.9 MHz at vctl = 0.25 V at tt, slow_cold and fast_hot (the CI run of commit d2238eb, schematic). The 100 kOhm tap at fast_hot is not a row yet and is listed.
+     - Project row vco_top: 19.6, 8.05 and 31.0 MHz at vctl = 0.25 V at tt, slow_cold and fast_hot (the CI run of commit 2f30118, every cell extracted). The first ladder ratio, 100 kOhm tap included, reads 0.274 % at fast_hot (ladder_corners).
    * - 11
      - "0.1 mV in 200 ns" does not bound the transfer error, because the
        whole cycle at 100 kOhm and fast_hot is about 200 ns, and a phase that
@@ -125,7 +128,7 @@ First review
      - medium
      - The ground phase is the 10 to 25 ns one-shot with Ron Csw under 1 ns,
        and the transfer phase settles to 0.5 mV in at least 130 ns.
-     - Project rows ground_phase, transfer_phase and transfer_settling: 13.7 to 14.6 ns of ground phase, at least 132.1 ns of transfer and at most 0.19 mV left at 6.5 MHz over the three corners (the CI run of commit d2238eb, schematic). Linearity reads 0.29 % at tt and 0.47 % at slow_cold, and 16.9 % at fast_hot, which is open.
+     - Project rows ground_phase, transfer_phase and transfer_settling: 11.1 to 13.0 ns of ground phase, at least 132.9 ns of transfer and at most 0.11 mV left at 6.5 MHz over the three corners (the CI run of commit 2f30118, every cell extracted). Linearity reads 0.063 %, 0.075 % and 0.077 % of reading at tt, slow_cold and fast_hot.
 
 Second review
 -------------
@@ -152,7 +155,7 @@ Each case was checked against the shortest run that shows it.
        opening edge. On expiry it reports 65535 with overflow and valid, and
        the self-test goes on to st_done with st_pass low.
      - The vco bench reads fmin_khz = 0 (stopped) at vctl = vdd - 0.25 V at
-       every corner (the CI run of commit bca9690, extracted core). In the logic bench, around the model, an open
+       every corner (the CI run of commit 2f30118, every cell extracted). In the logic bench, around the model, an open
        sensor reads 65535 with overflow and valid, and an open tap 3 reads
        65535 with overflow and ends the self-test with st_done high and
        st_pass low.
@@ -165,9 +168,11 @@ Each case was checked against the shortest run that shows it.
        whole-converter linearity bench on the extracted core at all three
        corners, held to 0.5 %.
      - The converter's configuration takes the layouts of lp_divider,
-       lp_ladder, lp_mux, lp_integrator and lp_sc, so the locked linearity
-       row and every other converter bench run on the extracted core at every
-       corner: linearity reads 0.049 % / 0.046 % / 0.013 % of reading at tt, slow_cold and fast_hot in the CI run named in the README.
+       lp_ladder, lp_mux, lp_integrator and lp_sc, and now lp_vco and lp_bias
+       too, so the locked linearity row and every other converter bench run
+       on the extracted cells at every corner: linearity reads 0.063 % /
+       0.075 % / 0.077 % of reading at tt, slow_cold and fast_hot in the CI
+       run named in the README.
        The core's own configuration of kind analog holds DRC, LVS and the
        stability row on the extracted core.
    * - 3
@@ -178,7 +183,7 @@ Each case was checked against the shortest run that shows it.
      - en must be pulsed low at every column change, so that the 16384-cycle
        wait applies. The rule is stated under Operation in the README.
      - The settling bench reaches 0.1 % of the 1 MOhm period within
-       28.3 us of the step at every corner (the CI run of commit bca9690, extracted core). The logic bench pulses
+       29.9 us of the step at every corner (the CI run of commit 2f30118, every cell extracted). The logic bench pulses
        en low at a change from 100 kOhm to 1 MOhm and fails if a count taken
        across the change is marked valid. It also prints, without judging,
        the first count after an unpulsed change from 1 MOhm to 100 kOhm:
@@ -189,8 +194,8 @@ Review of the first converter on transistors
 
 The first converter was read as netlists and run at its corners. Each case
 was shown by a short run of the landed cells, and the plan was fixed. Figures
-in the last column come from the CI run named in the README, with the drawn
-core simulated from its extracted layout, unless the entry names another run.
+in the last column come from the CI run named in the README, with every
+cell simulated from its extracted layout, unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +215,8 @@ core simulated from its extracted layout, unless the entry names another run.
        stated in the README as the IP's condition on the sensor chip.
      - Project rows on the array_switch bench: seven idle columns put
        0.005 nA into the pad at fast_hot (at most 0.2 nA), on-resistance
-       101 ohm at slow_cold and 36 ohm of change. Linearity
-       reads 0.013 % of reading and the supply row 0.017 % at fast_hot.
+       101 ohm at slow_cold and 36 ohm of change (schematic switch). Linearity
+       reads 0.077 % of reading and the supply row 0.011 % at fast_hot.
    * - 13
      - The lvt tap gates at the summing node leaked microamperes out of the
        ladder at fast_hot, and a regular pfet_01v8 can't pass vcm at
@@ -222,18 +227,21 @@ core simulated from its extracted layout, unless the entry names another run.
        every node in use.
      - Mux rows in the core's configuration, extracted mux: at most
        8.9 pA into sum, 2 pA into the ladder and
-       0.79 pA into the pad at fast_hot. The ladder ratio reads
-       0.168 % / 0.169 % / 0.264 % at tt, slow_cold and fast_hot (ladder_corners).
+       0.93 pA into the pad at fast_hot. The ladder ratio reads
+       0.179 % / 0.174 % / 0.274 % at tt, slow_cold and fast_hot (ladder_corners).
    * - 14
      - The toggle gave an extra output edge, because the trapezoidal step
        landed a latch that only device capacitance held in its other state.
      - high
-     - Wire loads on every internal net of lp_vco, gear integration at 2 ns
+     - Wire loads on every internal net of lp_vco (now from its extraction), gear integration at 2 ns
        chosen by a recorded convergence check (runs/convergence.md).
      - Largest single-period deviation rows on every converter bench, at
-       most 0.068 % over all corners and the mismatch samples. The
+       most 0.032 % over all corners and the mismatch samples. The
        sweep of 20 sensor values at tt in runs/sweep_tt.csv (`make sweep`)
-       reads at most 0.03 %.
+       read at most 0.03 % before the oscillator was drawn and was not run
+       again. The oscillator's wire loads now come from its extraction,
+       and the convergence check was run again on it (0.0007 % when the
+       step is halved).
    * - 15
      - The lvt mirror gives about 2.2 mV of integrator offset at 3 sigma
        against the 1 mV budget, and no run held the supply row with
@@ -244,7 +252,7 @@ core simulated from its extracted layout, unless the entry names another run.
        design notes.
      - Stability bench with 30 mismatch samples at tt (signoff sim on the
        schematic of commit c033215): offset sigma 0.894 mV. Project row
-       supply_mismatch: 0.006 to 0.118 % over ten samples at tt (at most 0.2 %).
+       supply_mismatch: 0.005 to 0.110 % over ten samples at tt (at most 0.2 %).
    * - 16
      - The schematic sign-off took 30 minutes of wall time, a third of it in
        the ten ladder samples, before the extracted core and the faults.
@@ -259,10 +267,10 @@ core simulated from its extracted layout, unless the entry names another run.
      - The missing term is found from block simulations before the model is
        written.
      - The model bench finds the integrator's tracking error at the end of the
-       transfer phase, 1 / (4 pi GBW Ci), from block simulations, and R0 reads
-       403 / 516 / 373 ohm at tt, slow_cold and fast_hot against best-fit
-       intercepts of +419 / +552 / +375 ohm. The model row reads 0.002 % /
-       0.001 % / 0.004 %.
+       transfer phase, 1 / (4 pi GBW Ci), from block simulations. With the
+       pad's 5 kOhm series resistor, R0 reads 5358 / 6071 / 4762 ohm at tt,
+       slow_cold and fast_hot against best-fit intercepts of +5467 / +6205 /
+       +4820 ohm. The model row reads 0.026 % / 0.015 % / 0.028 %.
    * - 18
      - A 300 ohm array switch driven by the whole supply moves the period at
        300 kOhm by about 0.03 % across the supply.
@@ -270,7 +278,7 @@ core simulated from its extracted layout, unless the entry names another run.
      - Under 150 ohm at slow_cold and under 50 ohm of change, as a
        datasheet condition; the bench switch is sized to it.
      - Project rows on the array_switch bench, as for finding 12. The supply
-       row reads 0.027 % / 0.034 % / 0.017 % at tt, slow_cold and fast_hot.
+       row reads 0.022 % / 0.030 % / 0.011 % at tt, slow_cold and fast_hot.
    * - 19
      - An idle-column allowance of 0.5 nA alone costs 0.06 to 0.07 % of
        linearity.
@@ -284,3 +292,67 @@ core simulated from its extracted layout, unless the entry names another run.
      - The rows apply to current into a node while it is in use.
      - The mux bench reads sum with every selection, the pad with sel0 and
        the ladder with each tap selected, at both supplies.
+
+Review of the converter at its whole specification
+---------------------------------------------------
+
+The converter met every row with its core extracted. It was then run at
+limits and mode changes that no bench held, with short decks on the
+extracted core, and the plan was fixed. The entries below are those that
+this version of the converter covers. Figures in the last column come from
+the CI run named in the README, with every cell extracted, unless the entry
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 21
+     - With more capacitance across the sensor than the fixture's 2 pF, the
+       phase margin fell below 60 degrees (48.1 degrees with 100 pF at
+       fast_hot), and a column change into a 100 pF column rang for five
+       periods at slow_cold. The sensor's capacitance reached sum through
+       about 200 ohm.
+     - high
+     - The converter holds its rows with up to 50 pF in all at the pad. The
+       fixture gets capacitance from the pad to vss and a column with 50 pF
+       across the sensor.
+     - Project rows stability_cap_pad, stability_cap_across and
+       stability_cap_split in both configurations: at least 91.1 degrees at
+       every corner with 50 pF more on the pad, across the sensor or split
+       (at most 60). cap_period_move: the period at 100 kOhm moves by at
+       most 0.049 % from the 2 pF column to any of the three 50 pF cases
+       (at most 0.1 %). cap_settling: 28.9 us at worst into a 1 MOhm column
+       with 50 pF across the sensor (at most 200 us).
+   * - 22
+     - out rose 2 ns after en, because the toggle's slave copied a master
+       that en did not clear, and the first periods read 0.95 and 4.48 us
+       against 1.69 us.
+     - medium
+     - en clears the master as well as the slave.
+     - Project row first_edge_delay: the first rising edge of out comes
+       10.7, 16.8 and 5.5 oscillator cycles after en at tt, slow_cold and
+       fast_hot (at least 1). Before the fix it came 0.00074 cycles after
+       en at fast_hot (period bench on the schematic). The first full period
+       is still 41 to 51 % off the settled one while the loop settles, so
+       the plan's 5 % on that period is printed as first_period_dev_pct and
+       not judged.
+   * - 27
+     - Sensor capacitance on sum cannot be out-compensated: holding the
+       feedback factor with 50 pF would take about 12 MHz of GBW and some
+       40 uA more.
+     - high
+     - A 5 kOhm res_high_po between the pad gate and sum, on the pad path
+       only, holds the pad's capacitance off sum at the crossover. Csw is
+       retrimmed from 24.65 to 24.4 um for the resistor's share of R0.
+     - The rows of finding 21. With the fixture's 2 pF the phase margin rose
+       from 74.1 / 80.4 / 68.3 to 81.5 / 86.5 / 76.2 degrees at tt,
+       slow_cold and fast_hot, because the pad gate's own junctions sit
+       behind the resistor too. The resistor reads 5000 / 5530 / 4437 ohm
+       (mux bench, printed), R0 5358 / 6071 / 4762 ohm, and period_typical
+       0.0007 % at tt after the trim.

@@ -123,8 +123,14 @@ def table(config, run):
         name = row["name"]
         item = items.get(name)
         records = values.get(name, [])
-        by_corner = {record["where"]: record for record in records}
-        cells = [f"{float(by_corner[c]['value']):.4g}" if c in by_corner else "" for c in CORNERS]
+        # a row with at = {...} runs at each corner with its parameters written after the corner
+        by_corner = {}
+        for record in records:
+            corner = record["where"].split()[0]
+            if corner in CORNERS:
+                by_corner.setdefault(corner, []).append(float(record["value"]))
+        pick = max if "max" in row else min
+        cells = [f"{pick(by_corner[c]):.4g}" if c in by_corner else "" for c in CORNERS]
         mismatch = ""
         mismatched = [r for r in records if "sample" in r["where"]]
         if mismatched:

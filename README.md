@@ -6,7 +6,7 @@ lapperiod is a resistance-to-period converter for SKY130. It reads one resistive
 
 Both loop voltages come from one divider, so the supply and the oscillator's curve cancel and only Csw and the divider ratio set the gain.
 
-    vdd - array switch - sensor - pad - pad gate ------------------+
+    vdd - array switch - sensor - pad - pad gate - 5 kOhm ---------+
     vdd - tap switch sel[4:1] - ladder - ladder gate -- sum -------+--- Ci ---+
                                                        |                      |
     vdd - divider - vcm ------------------------ integrator ------ vctl - VCO - /2 - out
@@ -17,72 +17,93 @@ lp_counter, a synthesized period counter on sky130_fd_sc_hd, counts 50 MHz refer
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit bca9690 with an empty HOME on 8 cores, 24 min 39 s, SIGNOFF PASS on both configurations). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit 2f30118 with an empty HOME on 8 cores, 44 min 3 s, SIGNOFF PASS on both configurations). The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 ### Converter (signoff/lapperiod.toml)
 
 <!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical | at most 2 % | 0.3866 |  |  |  | 81 % | extracted core | pass |
-| period_corners | at most 15 % | 0.3866 | 12.54 | 11.06 |  | 16 % | extracted core | pass |
-| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted core | pass |
-| linearity | at most 0.5 % of reading | 0.04721 | 0.05014 | 0.01622 |  | 90 % | extracted core | pass |
-| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, -0.06059 to 0.3546 | 76 % | extracted core | pass |
-| noise | at most 0.02 % rms | 0.002291 | 0.002427 |  |  | 88 % | extracted core | pass |
-| settling | at most 200 us | 28.31 | 26.81 | 23.89 |  | 86 % | extracted core | pass |
-| supply | at most 0.2 % | 0.02656 | 0.0348 | 0.01686 |  | 83 % | extracted core | pass |
-| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
-| startup | at most 20 us | 0.107 | 0.2479 | 0.09997 |  | 99 % | schematic | pass |
-| startup_current | at least 0.5 uA | 0.9728 | 0.7246 | 1.374 |  | 45 % | schematic | pass |
-| supply_current | at most 90 uA | 59.51 |  |  |  | 34 % | extracted core and counter cells | pass |
-| model | at most 0.5 % | 0.002109 | 0.001081 | 0.00356 |  | 99 % | model against extracted core | pass |
-| linearity_wide (stretch) | at most 0.5 % of reading | 0.06893 |  |  |  |  | extracted core | printed, gates nothing |
+| period_typical | at most 2 % | 0.0007083 |  |  |  | 100 % | extracted cells | pass |
+| period_corners | at most 15 % | 0.0007083 | 12.31 | 11.57 |  | 18 % | extracted cells | pass |
+| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted cells | pass |
+| linearity | at most 0.5 % of reading | 0.06305 | 0.07541 | 0.07686 |  | 85 % | extracted cells | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.009402 to 0.3359 | 78 % | extracted cells | pass |
+| noise | at most 0.02 % rms | 0.002294 | 0.002431 |  |  | 88 % | extracted cells | pass |
+| settling | at most 200 us | 27.59 | 29.92 | 25.3 |  | 85 % | extracted cells | pass |
+| supply | at most 0.2 % | 0.02166 | 0.02968 | 0.01131 |  | 85 % | extracted cells | pass |
+| stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
+| startup | at most 20 us | 0.2045 | 0.3222 | 0.1409 |  | 98 % | extracted cells | pass |
+| startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
+| supply_current | at most 90 uA | 68.31 |  |  |  | 24 % | extracted cells and counter cells | pass |
+| model | at most 0.5 % | 0.02628 | 0.01474 | 0.0285 |  | 94 % | model against extracted cells | pass |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.06656 |  |  |  |  | extracted cells | printed, gates nothing |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL around the model | pass |
 | reset_test | at most 0 | 0 |  |  |  |  | RTL | pass |
 | flow_setup | at least 0 ns | 10.58 |  |  |  |  | routed counter | pass |
 | flow_hold | at least 0 ns | 0.1076 |  |  |  |  | routed counter | pass |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed counter | pass |
-| ladder_corners | at most 1.5 % | 0.1703 | 0.1694 | 0.2684 |  | 82 % | extracted core | pass |
-| supply_mismatch | at most 0.2 % |  |  |  | 10 samples, 0.00498 to 0.1173 | 41 % | extracted core | pass |
-| open_sensor_static | at least 1311 us | 2995 | 2998 | 2212 |  | 69 % | extracted core | pass |
-| pad_short_static | at least 1311 us | 2997 | 2997 | 2997 |  | 129 % | extracted core | pass |
-| period_deviation | at most 1 % | 0.006641 | 0.003332 | 0.008433 |  | 99 % | extracted core | pass |
-| linearity_deviation | at most 1 % | 0.01742 | 0.0178 | 0.02524 |  | 97 % | extracted core | pass |
-| ladder_deviation | at most 1 % | 0.01246 | 0.01509 | 0.02377 |  | 98 % | extracted core | pass |
-| ladder_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.01497 to 0.02734 | 97 % | extracted core | pass |
-| settling_deviation | at most 1 % | 0.01316 | 0.01566 | 0.01463 |  | 98 % | extracted core | pass |
-| supply_deviation | at most 1 % | 0.00747 | 0.008889 | 0.0103 |  | 99 % | extracted core | pass |
-| supply_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.005812 to 0.05662 | 94 % | extracted core | pass |
-| isupply_deviation | at most 1 % | 0.02485 |  |  |  | 98 % | extracted core and counter cells | pass |
-| linearity_wide_deviation | at most 1 % | 0.02236 |  |  |  | 98 % | extracted core | pass |
+| stability_cap_pad | at least 60 deg | 93.6 | 95.16 | 91.14 |  | 52 % | extracted cells | pass |
+| stability_cap_across | at least 60 deg | 94.34 | 98.51 | 91.54 |  | 53 % | extracted cells | pass |
+| stability_cap_split | at least 60 deg | 93.8 | 96.02 | 91.25 |  | 52 % | extracted cells | pass |
+| cap_period_move | at most 0.1 % | 0.041 | 0.006412 | 0.04929 |  | 51 % | extracted cells | pass |
+| cap_period_deviation | at most 1 % | 0.01688 | 0.01496 | 0.01643 |  | 98 % | extracted cells | pass |
+| cap_settling | at most 200 us | 26.65 | 28.89 | 24.63 |  | 86 % | extracted cells | pass |
+| cap_settling_deviation | at most 1 % | 0.01802 | 0.00975 | 0.003658 |  | 98 % | extracted cells | pass |
+| ladder_corners | at most 1.5 % | 0.1788 | 0.1739 | 0.2738 |  | 82 % | extracted cells | pass |
+| supply_mismatch | at most 0.2 % | 0.1103 |  |  | 10 samples, 0.005012 to 0.1103 | 45 % | extracted cells | pass |
+| open_sensor_static | at least 1311 us | 2998 | 2998 | 1827 |  | 39 % | extracted cells | pass |
+| pad_short_static | at least 1311 us | 2997 | 2997 | 2998 |  | 129 % | extracted cells | pass |
+| period_deviation | at most 1 % | 0.005833 | 0.00371 | 4.108e-13 |  | 99 % | extracted cells | pass |
+| first_edge_delay | at least 1 | 10.67 | 16.78 | 5.502 |  | 450 % | extracted cells | pass |
+| linearity_deviation | at most 1 % | 0.01447 | 0.01084 | 0.01372 |  | 99 % | extracted cells | pass |
+| ladder_deviation | at most 1 % | 0.01908 | 0.01227 | 0.02899 |  | 97 % | extracted cells | pass |
+| ladder_deviation_mismatch | at most 1 % | 0.03169 |  |  | 10 samples, 0.0101 to 0.03169 | 97 % | extracted cells | pass |
+| settling_deviation | at most 1 % | 0.01154 | 0.01409 | 0.01166 |  | 99 % | extracted cells | pass |
+| supply_deviation | at most 1 % | 0.004999 | 0.002969 | 0.003769 |  | 100 % | extracted cells | pass |
+| supply_deviation_mismatch | at most 1 % | 0.005847 |  |  | 10 samples, 0.004155 to 0.005847 | 99 % | extracted cells | pass |
+| isupply_deviation | at most 1 % | 0.0164 |  |  |  | 98 % | extracted cells and counter cells | pass |
+| linearity_wide_deviation | at most 1 % | 0.01134 |  |  |  | 99 % | extracted cells | pass |
 | array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
 | array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
 | array_switch_idle_leakage | at most 0.2 nA | 1.481e-05 | 5.296e-06 | 0.005031 |  | 97 % | schematic | pass |
-| vco_top | at least 6.5 MHz | 23.47 | 9.797 | 35 |  | 51 % | extracted core | pass |
-| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted core | pass |
-| loop_alpha | at least 0.3 and at most 1 | 0.6185 | 0.6442 | 0.6006 |  | 40 % | extracted core | pass |
-| ground_phase | at least 10 ns and at most 25 ns | 13.06 | 13.09 | 14.13 |  | 48 % | extracted core | pass |
-| phase_gap | at least 2 ns | 3.576 | 3.625 | 3.971 |  | 79 % | extracted core | pass |
-| transfer_phase | at least 130 ns | 133.3 | 132.6 | 131.6 |  | 1 % | extracted core | pass |
-| transfer_settling | at most 0.5 mV | 0.097 | 0.185 | 0.069 |  | 63 % | extracted core | pass |
-| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted core | pass |
+| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
+| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
+| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
+| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
+| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted cells | pass |
 
-### Drawn core (signoff/lapperiod_core.toml)
+### Drawn cells on their own (signoff/lapperiod_core.toml)
 
 <!-- made by scripts/results_table.py signoff/lapperiod_core.toml build/signoff/lapperiod_core -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
-| mux_resistance | at most 150 ohm | 86.66 | 103.3 | 79.97 |  | 31 % | extracted core | pass |
-| mux_resistance_change | at most 50 ohm | 26.73 | 38.39 | 19.91 |  | 23 % | extracted core | pass |
-| mux_tap_resistance | at most 150 ohm | 118.3 | 121.7 | 115 |  | 19 % | extracted core | pass |
-| mux_leakage | at most 20 pA | 0.06981 | 0.06379 | 8.873 |  | 56 % | extracted core | pass |
-| mux_leakage_sum | at most 20 pA | 0.06981 | 0.06379 | 8.873 |  | 56 % | extracted core | pass |
-| mux_leakage_ladder | at most 20 pA | 0.05114 | 0.04627 | 1.984 |  | 90 % | extracted core | pass |
-| mux_leakage_pad | at most 20 pA | 0.02661 | 0.01862 | 0.7934 |  | 96 % | extracted core | pass |
+| stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
+| stability_cap_pad | at least 60 deg | 93.6 | 95.16 | 91.14 |  | 52 % | extracted cells | pass |
+| stability_cap_across | at least 60 deg | 94.34 | 98.51 | 91.54 |  | 53 % | extracted cells | pass |
+| stability_cap_split | at least 60 deg | 93.8 | 96.02 | 91.25 |  | 52 % | extracted cells | pass |
+| mux_resistance | at most 150 ohm | 86.66 | 103.3 | 79.97 |  | 31 % | extracted cells | pass |
+| mux_resistance_change | at most 50 ohm | 26.73 | 38.39 | 19.91 |  | 23 % | extracted cells | pass |
+| mux_tap_resistance | at most 150 ohm | 118.3 | 121.7 | 115 |  | 19 % | extracted cells | pass |
+| mux_leakage | at most 20 pA | 0.07283 | 0.06454 | 8.871 |  | 56 % | extracted cells | pass |
+| mux_leakage_sum | at most 20 pA | 0.07283 | 0.06354 | 8.871 |  | 56 % | extracted cells | pass |
+| mux_leakage_ladder | at most 20 pA | 0.05092 | 0.0466 | 1.984 |  | 90 % | extracted cells | pass |
+| mux_leakage_pad | at most 20 pA | 0.02695 | 0.06454 | 0.9253 |  | 95 % | extracted cells | pass |
+| bias_startup | at most 20 us | 0.2018 | 0.3196 | 0.1395 |  | 98 % | extracted cells | pass |
+| bias_startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
+| bias_enable_time | at most 20 us | 0.425 | 0.4855 | 0.3682 |  | 98 % | extracted cells | pass |
+| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
+| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
+| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
+| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
 
-The drawn core passes Magic DRC with zero errors and matches its schematics in netgen LVS. Its five cells take 98144 um2 of bounding box (lp_integrator 66258, lp_divider 11035, lp_ladder 9894, lp_mux 8905 and lp_sc 2053 um2). The counter takes 5242.5 um2 of placed cells in the stock flow.
+Every drawn cell passes Magic DRC with zero errors and matches its schematic in netgen LVS. The seven cells take 127123 um2 of bounding box (lp_integrator 66258, lp_vco 20950, lp_divider 11035, lp_mux 11071, lp_ladder 9894, lp_bias 5885 and lp_sc 2030 um2). The five core cells take 100288 um2, and lp_mux grew from 8905 um2 with the pad's series resistor. The counter takes 5242.5 um2 of placed cells in the stock flow.
 
 ![Drawn cells: lp_integrator, lp_sc, lp_mux, lp_divider, lp_ladder, lp_vco and lp_bias](doc/cells_layout.png)
 
@@ -96,7 +117,7 @@ The array switch that selects a column belongs to the sensor chip. The converter
 | Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
 | Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
 
-The fixture's figures come from the array_switch bench in the CI run of commit bca9690, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+The fixture's figures come from the array_switch bench in the CI run of commit 2f30118, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
 
 ## Set-up
 
@@ -104,7 +125,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make demo` | Draws the core and runs the whole converter, with the core extracted, at 300 kOhm at the typical corner and prints its period |
+| `make demo` | Draws every cell and runs the whole converter, with every cell extracted, at 300 kOhm at the typical corner and prints its period |
 | `make test` | Runs what CI runs: the tests of the measurement code, then draws the core, synthesizes the counter, runs `signoff run` on each configuration in signoff/ and prints the pending list |
 
 The project needs these tools on PATH. `make` installs the Python packages and Icarus Verilog when they are missing.
@@ -135,13 +156,13 @@ Longer runs are make targets outside CI, recorded in runs/:
 
 | Cell | Contents |
 |---|---|
-| lp_bias | constant-gm reference with res_high_po, latch start-up, power-down by en, two 1 uA outputs |
+| lp_bias | constant-gm reference with a res_high_po of four units, latch start-up, power-down by en, two 1 uA outputs |
 | lp_divider | three legs of six 50 kOhm res_high_po units, vcm = 2/3 vdd |
 | lp_ladder | sixteen 50 kOhm res_high_po units in one string from lb, taps after 2, 4, 8 and 16 units |
-| lp_mux | pad and ladder T-switches of pfet_01v8_lvt and nfet_01v8 at the summing node, four pfet_01v8 tap switches of L 0.5 um from vdd, local select logic |
+| lp_mux | pad and ladder T-switches of pfet_01v8_lvt and nfet_01v8 at the summing node, a 5 kOhm res_high_po between the pad gate and sum that holds the sensor's capacitance off the loop, four pfet_01v8 tap switches of L 0.5 um from vdd, local select logic |
 | lp_integrator | two-stage Miller amplifier, NMOS input pair, Ci = 40 pF of MIM units with a reset switch |
-| lp_sc | Csw, one cap_mim_m3_1 of 24.65 um, with transmission gates to sum and to vss |
-| lp_vco | PMOS V-to-I, timing capacitor, Schmitt trigger, one-shot, non-overlapping phases, toggle, output buffer |
+| lp_sc | Csw, one cap_mim_m3_1 of 24.4 um, with transmission gates to sum and to vss |
+| lp_vco | PMOS V-to-I, timing capacitor, Schmitt trigger, one-shot, non-overlapping phases, toggle cleared by en, output buffer |
 | lapperiod | top level with the estimated loads of the wires between blocks, included by the benches |
 | lp_counter | SystemVerilog period counter with self-test, synthesized on sky130_fd_sc_hd |
 | lp_model | real-number SystemVerilog model of lapperiod |

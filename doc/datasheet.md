@@ -10,6 +10,7 @@ A switched-capacitor charge-balance loop sets the period. The sensor current flo
 
 - 5 ps per ohm (0.5 us per 100 kOhm) from 100 kOhm to 1 MOhm, within 0.5 % of reading from the best-fit line at every corner
 - Period independent of the supply to 0.2 % from 1.62 to 1.98 V
+- Holds its figures with up to 50 pF of sensor and line capacitance at the pad
 - Rail-to-rail output with 50 % duty, divided by two from the oscillator
 - 16-bit count of 50 MHz reference cycles over 64 output periods, 16 counts per kOhm
 - On-chip self-test through a 100, 200, 400 and 800 kOhm res_high_po ladder, judged in logic
@@ -18,7 +19,7 @@ A switched-capacitor charge-balance loop sets the period. The sensor current flo
 
 ## Block diagram
 
-    vdd - array switch - sensor - sens - pad gate ---------------------+
+    vdd - array switch - sensor - sens - pad gate - 5 kOhm ------------+
     vdd - tap switch sel[4:1] - ladder - ladder gate ------------ sum -+--- Ci ---+
                                                                    |              |
     vdd - divider - vcm --------------------------------- (+) integrator - vctl - VCO - /2 - out
@@ -35,7 +36,7 @@ The analog macro lapperiod holds the loop, the mux and the ladder. The counter l
 |---|---|---|---|
 | vdd, vss | supply | both | 1.62 to 1.98 V |
 | sens | analog in | lapperiod | sensor pad, held at vcm = 2/3 vdd while the loop runs |
-| en | in | both | high runs the converter; low powers it down, shorts Ci, holds out low and resets the counter asynchronously |
+| en | in | both | high runs the converter; low powers it down, shorts Ci, holds out low, clears the output divider and resets the counter asynchronously |
 | test_en | in | lp_counter | high runs the self-test through the ladder |
 | clk_ref | in | lp_counter | 50 MHz reference |
 | sel[4:0] | lp_counter to lapperiod | both | one-hot select: sel[0] closes the pad gate, sel[k] tap switch k and the ladder gate |
@@ -53,7 +54,7 @@ The analog macro lapperiod holds the loop, the mux and the ladder. The counter l
 | Supply vdd | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
 | Sensor resistance | 100 kOhm to 1 MOhm (specified), up to 4.1 MOhm before the count overflows at typical |
-| Sensor capacitance in parallel | 2 pF (bench fixture) |
+| Sensor capacitance | up to 50 pF in all at the pad, from the pad to vss, across the sensor, or split between them |
 | Pad capacitance | 1 pF with the kit's ESD diodes (bench fixture) |
 | Reference clock | 50 MHz |
 | en | low until vdd and clk_ref are valid |
@@ -68,62 +69,103 @@ The array switch that selects a column belongs to the sensor chip. The converter
 | Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
 | Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
 
-The fixture's figures come from the array_switch bench in the CI run of commit bca9690, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+The fixture's figures come from the array_switch bench in the CI run of commit 2f30118, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+
+### Sensor capacitance
+
+The sensor, the row line and the array switches of every column put capacitance on the pad. A 5 kOhm res_high_po between the pad gate and the summing node holds that capacitance off the integrator's loop, so the converter keeps its figures with up to 50 pF in all at the pad, from the pad to vss, across the sensor, or split between them. The rows stability_cap_pad, stability_cap_across and stability_cap_split hold the phase margin with 50 pF in each of those places, cap_period_move holds the period at 100 kOhm in a 50 pF column within 0.1 % of the period in a 2 pF column, and cap_settling holds the settling into a 50 pF column to the settling row's 200 us. The resistor is part of R0 on the pad path only, so the ladder and the self-test do not see it.
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit bca9690 with an empty HOME on 8 cores, 24 min 39 s, SIGNOFF PASS on both configurations). The converter benches simulate the drawn core (lp_divider, lp_ladder, lp_mux, lp_integrator and lp_sc) from its extracted layout, capacitance only, with lp_bias, lp_vco and the top-level wires between blocks as schematic with estimated wire loads. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit 2f30118 with an empty HOME on 8 cores, 44 min 3 s, SIGNOFF PASS on both configurations). The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 <!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical | at most 2 % | 0.3866 |  |  |  | 81 % | extracted core | pass |
-| period_corners | at most 15 % | 0.3866 | 12.54 | 11.06 |  | 16 % | extracted core | pass |
-| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted core | pass |
-| linearity | at most 0.5 % of reading | 0.04721 | 0.05014 | 0.01622 |  | 90 % | extracted core | pass |
-| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, -0.06059 to 0.3546 | 76 % | extracted core | pass |
-| noise | at most 0.02 % rms | 0.002291 | 0.002427 |  |  | 88 % | extracted core | pass |
-| settling | at most 200 us | 28.31 | 26.81 | 23.89 |  | 86 % | extracted core | pass |
-| supply | at most 0.2 % | 0.02656 | 0.0348 | 0.01686 |  | 83 % | extracted core | pass |
-| stability | at least 60 deg | 74.09 | 80.39 | 68.31 |  | 14 % | extracted core | pass |
-| startup | at most 20 us | 0.107 | 0.2479 | 0.09997 |  | 99 % | schematic | pass |
-| startup_current | at least 0.5 uA | 0.9728 | 0.7246 | 1.374 |  | 45 % | schematic | pass |
-| supply_current | at most 90 uA | 59.51 |  |  |  | 34 % | extracted core and counter cells | pass |
-| model | at most 0.5 % | 0.002109 | 0.001081 | 0.00356 |  | 99 % | model against extracted core | pass |
-| linearity_wide (stretch) | at most 0.5 % of reading | 0.06893 |  |  |  |  | extracted core | printed, gates nothing |
+| period_typical | at most 2 % | 0.0007083 |  |  |  | 100 % | extracted cells | pass |
+| period_corners | at most 15 % | 0.0007083 | 12.31 | 11.57 |  | 18 % | extracted cells | pass |
+| output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted cells | pass |
+| linearity | at most 0.5 % of reading | 0.06305 | 0.07541 | 0.07686 |  | 85 % | extracted cells | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.009402 to 0.3359 | 78 % | extracted cells | pass |
+| noise | at most 0.02 % rms | 0.002294 | 0.002431 |  |  | 88 % | extracted cells | pass |
+| settling | at most 200 us | 27.59 | 29.92 | 25.3 |  | 85 % | extracted cells | pass |
+| supply | at most 0.2 % | 0.02166 | 0.02968 | 0.01131 |  | 85 % | extracted cells | pass |
+| stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
+| startup | at most 20 us | 0.2045 | 0.3222 | 0.1409 |  | 98 % | extracted cells | pass |
+| startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
+| supply_current | at most 90 uA | 68.31 |  |  |  | 24 % | extracted cells and counter cells | pass |
+| model | at most 0.5 % | 0.02628 | 0.01474 | 0.0285 |  | 94 % | model against extracted cells | pass |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.06656 |  |  |  |  | extracted cells | printed, gates nothing |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL around the model | pass |
 | reset_test | at most 0 | 0 |  |  |  |  | RTL | pass |
 | flow_setup | at least 0 ns | 10.58 |  |  |  |  | routed counter | pass |
 | flow_hold | at least 0 ns | 0.1076 |  |  |  |  | routed counter | pass |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed counter | pass |
-| ladder_corners | at most 1.5 % | 0.1703 | 0.1694 | 0.2684 |  | 82 % | extracted core | pass |
-| supply_mismatch | at most 0.2 % |  |  |  | 10 samples, 0.00498 to 0.1173 | 41 % | extracted core | pass |
-| open_sensor_static | at least 1311 us | 2995 | 2998 | 2212 |  | 69 % | extracted core | pass |
-| pad_short_static | at least 1311 us | 2997 | 2997 | 2997 |  | 129 % | extracted core | pass |
-| period_deviation | at most 1 % | 0.006641 | 0.003332 | 0.008433 |  | 99 % | extracted core | pass |
-| linearity_deviation | at most 1 % | 0.01742 | 0.0178 | 0.02524 |  | 97 % | extracted core | pass |
-| ladder_deviation | at most 1 % | 0.01246 | 0.01509 | 0.02377 |  | 98 % | extracted core | pass |
-| ladder_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.01497 to 0.02734 | 97 % | extracted core | pass |
-| settling_deviation | at most 1 % | 0.01316 | 0.01566 | 0.01463 |  | 98 % | extracted core | pass |
-| supply_deviation | at most 1 % | 0.00747 | 0.008889 | 0.0103 |  | 99 % | extracted core | pass |
-| supply_deviation_mismatch | at most 1 % |  |  |  | 10 samples, 0.005812 to 0.05662 | 94 % | extracted core | pass |
-| isupply_deviation | at most 1 % | 0.02485 |  |  |  | 98 % | extracted core and counter cells | pass |
-| linearity_wide_deviation | at most 1 % | 0.02236 |  |  |  | 98 % | extracted core | pass |
+| stability_cap_pad | at least 60 deg | 93.6 | 95.16 | 91.14 |  | 52 % | extracted cells | pass |
+| stability_cap_across | at least 60 deg | 94.34 | 98.51 | 91.54 |  | 53 % | extracted cells | pass |
+| stability_cap_split | at least 60 deg | 93.8 | 96.02 | 91.25 |  | 52 % | extracted cells | pass |
+| cap_period_move | at most 0.1 % | 0.041 | 0.006412 | 0.04929 |  | 51 % | extracted cells | pass |
+| cap_period_deviation | at most 1 % | 0.01688 | 0.01496 | 0.01643 |  | 98 % | extracted cells | pass |
+| cap_settling | at most 200 us | 26.65 | 28.89 | 24.63 |  | 86 % | extracted cells | pass |
+| cap_settling_deviation | at most 1 % | 0.01802 | 0.00975 | 0.003658 |  | 98 % | extracted cells | pass |
+| ladder_corners | at most 1.5 % | 0.1788 | 0.1739 | 0.2738 |  | 82 % | extracted cells | pass |
+| supply_mismatch | at most 0.2 % | 0.1103 |  |  | 10 samples, 0.005012 to 0.1103 | 45 % | extracted cells | pass |
+| open_sensor_static | at least 1311 us | 2998 | 2998 | 1827 |  | 39 % | extracted cells | pass |
+| pad_short_static | at least 1311 us | 2997 | 2997 | 2998 |  | 129 % | extracted cells | pass |
+| period_deviation | at most 1 % | 0.005833 | 0.00371 | 4.108e-13 |  | 99 % | extracted cells | pass |
+| first_edge_delay | at least 1 | 10.67 | 16.78 | 5.502 |  | 450 % | extracted cells | pass |
+| linearity_deviation | at most 1 % | 0.01447 | 0.01084 | 0.01372 |  | 99 % | extracted cells | pass |
+| ladder_deviation | at most 1 % | 0.01908 | 0.01227 | 0.02899 |  | 97 % | extracted cells | pass |
+| ladder_deviation_mismatch | at most 1 % | 0.03169 |  |  | 10 samples, 0.0101 to 0.03169 | 97 % | extracted cells | pass |
+| settling_deviation | at most 1 % | 0.01154 | 0.01409 | 0.01166 |  | 99 % | extracted cells | pass |
+| supply_deviation | at most 1 % | 0.004999 | 0.002969 | 0.003769 |  | 100 % | extracted cells | pass |
+| supply_deviation_mismatch | at most 1 % | 0.005847 |  |  | 10 samples, 0.004155 to 0.005847 | 99 % | extracted cells | pass |
+| isupply_deviation | at most 1 % | 0.0164 |  |  |  | 98 % | extracted cells and counter cells | pass |
+| linearity_wide_deviation | at most 1 % | 0.01134 |  |  |  | 99 % | extracted cells | pass |
 | array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
 | array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
 | array_switch_idle_leakage | at most 0.2 nA | 1.481e-05 | 5.296e-06 | 0.005031 |  | 97 % | schematic | pass |
-| vco_top | at least 6.5 MHz | 23.47 | 9.797 | 35 |  | 51 % | extracted core | pass |
-| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted core | pass |
-| loop_alpha | at least 0.3 and at most 1 | 0.6185 | 0.6442 | 0.6006 |  | 40 % | extracted core | pass |
-| ground_phase | at least 10 ns and at most 25 ns | 13.06 | 13.09 | 14.13 |  | 48 % | extracted core | pass |
-| phase_gap | at least 2 ns | 3.576 | 3.625 | 3.971 |  | 79 % | extracted core | pass |
-| transfer_phase | at least 130 ns | 133.3 | 132.6 | 131.6 |  | 1 % | extracted core | pass |
-| transfer_settling | at most 0.5 mV | 0.097 | 0.185 | 0.069 |  | 63 % | extracted core | pass |
-| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted core | pass |
+| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
+| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
+| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
+| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
+| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted cells | pass |
+
+### Drawn cells on their own (signoff/lapperiod_core.toml)
+
+This configuration holds DRC, LVS and extraction of every drawn cell, and the rows of the cells on their own extractions.
+
+<!-- made by scripts/results_table.py signoff/lapperiod_core.toml build/signoff/lapperiod_core -->
+| Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
+| stability_cap_pad | at least 60 deg | 93.6 | 95.16 | 91.14 |  | 52 % | extracted cells | pass |
+| stability_cap_across | at least 60 deg | 94.34 | 98.51 | 91.54 |  | 53 % | extracted cells | pass |
+| stability_cap_split | at least 60 deg | 93.8 | 96.02 | 91.25 |  | 52 % | extracted cells | pass |
+| mux_resistance | at most 150 ohm | 86.66 | 103.3 | 79.97 |  | 31 % | extracted cells | pass |
+| mux_resistance_change | at most 50 ohm | 26.73 | 38.39 | 19.91 |  | 23 % | extracted cells | pass |
+| mux_tap_resistance | at most 150 ohm | 118.3 | 121.7 | 115 |  | 19 % | extracted cells | pass |
+| mux_leakage | at most 20 pA | 0.07283 | 0.06454 | 8.871 |  | 56 % | extracted cells | pass |
+| mux_leakage_sum | at most 20 pA | 0.07283 | 0.06354 | 8.871 |  | 56 % | extracted cells | pass |
+| mux_leakage_ladder | at most 20 pA | 0.05092 | 0.0466 | 1.984 |  | 90 % | extracted cells | pass |
+| mux_leakage_pad | at most 20 pA | 0.02695 | 0.06454 | 0.9253 |  | 95 % | extracted cells | pass |
+| bias_startup | at most 20 us | 0.2018 | 0.3196 | 0.1395 |  | 98 % | extracted cells | pass |
+| bias_startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
+| bias_enable_time | at most 20 us | 0.425 | 0.4855 | 0.3682 |  | 98 % | extracted cells | pass |
+| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
+| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
+| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
+| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
+| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit.
 
-The plots are made by scripts/plots.py (`make plots`) from the same run, with the converter on transistors and the core extracted, and the model's curves from runs/model_sweep.csv, which `make model-sweep` writes.
+The plots are made by scripts/plots.py (`make plots`) from the same run, with the converter on transistors and every cell extracted, and the model's curves from runs/model_sweep.csv, which `make model-sweep` writes.
 
 ![Output period against sensor resistance](period_vs_resistance.png)
 
@@ -156,7 +198,7 @@ The ladder's units and the tap switches are on the chip, so the self-test checks
 
 ## Operation
 
-Hold en low until vdd and clk_ref are valid, then raise it. The bias starts, the integrator starts from vcm, and the loop settles within about 15 us at 100 kOhm and 30 us at 300 kOhm. The counter's first window opens 328 us after en rises.
+Hold en low until vdd and clk_ref are valid, then raise it. The bias starts, the integrator starts from vcm, and the loop settles within about 15 us at 100 kOhm and 30 us at 300 kOhm. out stays low until the oscillator's first cycle ends, so its first rising edge is a real toggle (row first_edge_delay), but the first periods are still those of the settling loop. The counter's first window opens 328 us after en rises.
 
 Pulse en low at every change of the array column. The counter then waits 16384 cycles before it counts again, so no window is taken while the loop slews to the new sensor. Without that pulse, the first window after the change is cut by the slewing loop and is still flagged valid. Around the model, the first count after an unpulsed change from 1 MOhm to 100 kOhm reads 1659 against 1603 (logic bench). The period after a step from 100 kOhm to 1 MOhm is within 0.1 % of its final value in under 30 us at every corner.
 
@@ -166,7 +208,7 @@ A sensor above about 4.1 MOhm at typical overflows the count. The converter stil
 
 ## Model
 
-rtl/lp_model.sv is a real-number SystemVerilog model of the analog macro, with the same ports except that sens carries the sensor's resistance in ohm and vdd and vss are real. It computes the balance period from the equation above, with R0 = R_array + R_gate + R_loop for the pad and R_tap + R_gate + R_loop for a tap, and the integrator's offset Vos as its own term:
+rtl/lp_model.sv is a real-number SystemVerilog model of the analog macro, with the same ports except that sens carries the sensor's resistance in ohm and vdd and vss are real. It computes the balance period from the equation above, with R0 = R_array + R_series + R_gate + R_loop for the pad and R_tap + R_gate + R_loop for a tap, where R_series is the pad path's 5 kOhm resistor, and the integrator's offset Vos as its own term:
 
     T_osc = Csw * (vcm + Vos) * (R + R0) / (vdd - vcm - Vos)        vcm = a * vdd
 
@@ -178,16 +220,21 @@ The model has no noise and no slewing, so it shows neither the converter's resol
 
 ## Layout
 
-The drawn core holds lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder, each a cell with its ports labelled on metal. It is drawn by layout/core.py with klayout.db and passes Magic DRC with zero errors and netgen LVS. Csw and Ci are arrays of equal cap_mim_m3_1 units, the ladder and divider units are interleaved with dummy units at both ends, and the integrator's input pair is common centroid. lp_bias, lp_vco and the wires between blocks are not drawn yet, and the benches carry them as schematic with estimated wire loads.
+Every analog cell is drawn: the core (lp_integrator, lp_sc, lp_mux, lp_divider and lp_ladder), the oscillator lp_vco and the bias lp_bias, each a cell with its ports labelled on metal. layout/lapperiod.py draws them with klayout.db (the core cells and the shape helpers in layout/core.py, lp_vco in layout/vco.py and lp_bias in layout/bias.py), and every cell passes Magic DRC with zero errors and netgen LVS. Csw and Ci are arrays of equal cap_mim_m3_1 units, the ladder and divider units are interleaved with dummy units at both ends, and the integrator's input pair is common centroid. In lp_bias the one-to-four pair is drawn in common centroid with the single unit in the middle, the mirror copies around their diode, and the set resistor as four units with dummies. In lp_vco the starved-delay and one-shot mirrors lie in one row beside the bias diode that they copy, and each latch is drawn as a mirrored pair. The wires between the cells are not drawn yet, and the benches carry them as estimated wire loads.
 
 | Cell | Bounding box (um2) |
 |---|---|
 | lp_integrator | 66258 |
 | lp_divider | 11035 |
+| lp_mux | 11071 |
 | lp_ladder | 9894 |
-| lp_mux | 8905 |
-| lp_sc | 2053 |
-| Core, sum of the cells | 98144 |
+| lp_sc | 2030 |
+| lp_vco | 20950 |
+| lp_bias | 5885 |
+| Core, sum of the five core cells | 100288 |
+| All seven cells | 127123 |
 | lp_counter, placed by the stock flow without fill and taps | 5242.5 |
+
+The areas come from the LVS check of the CI run of commit 2f30118.
 
 ![Drawn cells](cells_layout.png)

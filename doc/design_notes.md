@@ -19,28 +19,43 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-`.ci/run` in a clean clone of commit bca9690 (8 cores, empty HOME) took 24 min 39 s in all, and `signoff run signoff/lapperiod.toml` 1399 s of it, with SIGNOFF PASS on both configurations. That is within the 30 minute aim. The CI run of commit e600ab7, before the waits and windows were cut and before the model, the counter's benches, the flow and the counter's netlist were added, took 43 min 43 s. The table gives each simulation's wall time in seconds in the run of bca9690, from `python3 scripts/run_times.py build/signoff/lapperiod`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores.
+`.ci/run` in a clean clone of commit 2f30118 (8 cores, empty HOME) took 44 min 3 s in all, with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 2431 s of it and `signoff run signoff/lapperiod_core.toml` 205 s. That is within 45 minutes but over the 30 minute aim. The CI run of commit bca9690, with lp_vco and lp_bias as schematic and without the sensor capacitance benches, took 24 min 39 s. Each converter simulation now takes about 1.4 to 1.5 times as long as it did then (ladder at tt 328 s then, 465 s now, with the same windows), because the extracted oscillator adds some 500 coupling and ground capacitors to every deck. The new cap_period and cap_settling benches add about 43 CPU minutes. The tables give each simulation's wall time in seconds in the run of 2f30118, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores. The stability figure at tt in the core's configuration includes the wait for a free core.
+
+Converter, signoff/lapperiod.toml:
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
 | array_switch | 0 | 0 | 0 |  |
+| cap_period | 538 | 476 | 589 |  |
+| cap_settling | 314 | 311 | 343 |  |
 | divider | 0 | 0 | 0 |  |
-| flow | 224 |  |  |  |
-| isupply | 337 |  |  |  |
-| ladder | 328 | 273 | 396 | 10 runs, 293 to 314 |
-| linearity | 312 | 281 | 340 |  |
-| linearity_wide | 535 |  |  |  |
-| logic | 21 |  |  |  |
-| model | 193 | 172 | 235 |  |
-| noise | 1 | 1 |  |  |
-| open_sensor | 122 | 124 | 128 |  |
-| period | 117 | 105 | 130 |  |
+| flow | 249 |  |  |  |
+| isupply | 447 |  |  |  |
+| ladder | 465 | 426 | 542 | 10 runs, 468 to 558 |
+| linearity | 506 | 511 | 542 |  |
+| linearity_wide | 696 |  |  |  |
+| logic | 27 |  |  |  |
+| model | 278 | 260 | 328 |  |
+| noise | 2 | 2 |  |  |
+| open_sensor | 136 | 157 | 156 |  |
+| period | 212 | 190 | 217 |  |
 | reset | 1 |  |  |  |
-| settling | 192 | 177 | 216 |  |
-| stability | 6 | 6 | 5 |  |
-| startup | 2 | 2 | 2 |  |
-| supply | 161 | 143 | 166 | 10 runs, 168 to 181 |
-| vco | 97 | 88 | 118 |  |
+| settling | 309 | 281 | 324 |  |
+| stability | 8 | 11 | 8 |  |
+| startup | 6 | 4 | 5 |  |
+| supply | 231 | 233 | 255 | 10 runs, 216 to 249 |
+| vco | 158 | 140 | 183 |  |
+
+Drawn cells, signoff/lapperiod_core.toml:
+
+| Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
+|---|---|---|---|---|
+| mux | 1 | 1 | 2 |  |
+| stability | 92 | 12 | 8 |  |
+| startup | 5 | 4 | 4 |  |
+| vco | 156 | 136 | 162 |  |
+
+The vco bench runs in both configurations on the same extracted lp_vco and lp_sc, so about 450 CPU seconds of each run are spent twice. Moving the oscillator's rows to the drawn cells' configuration alone, and cutting the cap_period bench's reference case into the across-sensor run as a column change, are the next ways to bring CI back towards 30 minutes.
 
 The waits and windows of the converter benches were cut to what each figure needs. A scratch deck that wrote every rising edge of out after en at 100 kOhm (extracted core, `signoff sim` at tt and slow_cold) showed the period within 0.02 % of its final value 11 us after en at tt and 14.5 us after en at slow_cold, so the first windows at 100 kOhm now open at 17 us. At 300 kOhm and slow_cold a window opened at 24 us still held a first period 0.1 % long, so the period and supply benches keep their 30 us start. Windows hold 8 periods where they held 12 to 20, and each is sized for periods 15 % long, or 30 % on the ladder, whose units follow the resistor corner. At slow_cold the shortened ladder read 0.1694 % (270 s), supply 0.0348 % (174 s), settling 26.8 us (214 s) and linearity 0.0501 % of reading (362 s), against 0.1694 %, 0.0336 %, 25.9 us and 0.0462 % with the old windows in the CI run of e600ab7. In every window of those runs, the mean of the first half of the periods and that of the second half differ by less than 0.02 %. The wide linearity bench kept long waits before its 2 and 3 MOhm windows (55 and 80 us). With 36 and 45 us, the 3 MOhm window still opened on a period 0.24 % short and linearity_wide read 0.518 % of reading at tt, and with the longer waits it read 0.069 % (`signoff sim` at tt, extracted core).
 
@@ -89,7 +104,7 @@ The figures below come from the model bench (`signoff sim signoff/lapperiod.toml
 | R0 | 403.3 | 515.5 | 373.2 |
 | Converter's best-fit intercept (linearity bench) | +419 | +552 | +375 |
 
-The end-of-transfer term agrees with its formula within 1.3 %. The mean term is negative, so the dip's recovery outweighs the tracking part of the mean by about half a millivolt. R0 is never fitted to the converter. The intercepts are listed only as a check.
+With the pad's 5 kOhm series resistor in the pad path and every cell extracted, the CI run of commit 2f30118 reads R0 as 5358, 6071 and 4762 ohm at tt, slow_cold and fast_hot against best-fit intercepts of +5467, +6205 and +4820 ohm (linearity bench), and the model row as 0.026, 0.015 and 0.028 %. The end-of-transfer term agrees with its formula within 1.3 %. The mean term is negative, so the dip's recovery outweighs the tracking part of the mean by about half a millivolt. R0 is never fitted to the converter. The intercepts are listed only as a check.
 
 ### Model parameters
 
