@@ -202,9 +202,9 @@ lines += [
     "Every case was made by `signoff sim runs/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`,",
     "started by scripts/crossings.sh after `make layout`, two cases at a time. Rows that carry mismatch",
     "samples are left out, because each case is one run without mismatch. A row that the specification",
-    "holds at fewer corners is printed with its value but not judged. lp_divider, lp_ladder, lp_mux,",
-    "lp_integrator and lp_sc are simulated from their extracted layouts (capacitance only), and lp_bias,",
-    "lp_vco and the bench fixture from their schematics.",
+    "holds at fewer corners is printed with its value but not judged. Every cell that has a layout key",
+    "in signoff/lapperiod.toml is simulated from its extracted layout (capacitance only), and the bench",
+    "fixture from its schematic.",
     "",
     f"The cases started from commit {head or 'unknown'}"
     + (f" with local changes in {', '.join(changed)}." if changed else " without local changes."),
