@@ -176,21 +176,22 @@ def string(nets, columns):
     return units
 
 
-def mos(cell, x, y, w, l, gates, columns, kind, lvt=False):
+def mos(cell, x, y, w, l, gates, columns, kind, lvt=False, sd=SD):
     """Draw one multi-finger transistor; returns its source-drain and gate pins.
 
     gates lists the net of each finger, columns the net of each diffusion column.
-    Consecutive fingers on one net share a poly bar above the channel.
+    Consecutive fingers on one net share a poly bar above the channel, and sd is
+    the width of each diffusion column between fingers.
     """
     count = len(gates)
-    x_end = x + count * l + (count + 1) * SD
+    x_end = x + count * l + (count + 1) * sd
     rect(cell, "diff", x, y, x_end, y + w)
     rect(cell, "nsdm" if kind == "n" else "psdm", x - 0.13, y - 0.13, x_end + 0.13, y + w + 0.13)
     if lvt:
         rect(cell, "lvtn", x - 0.2, y - 0.35, x_end + 0.2, y + w + 0.35)
     below = []
     for k, net in enumerate(columns):
-        cx = x + SD / 2 + k * (l + SD)
+        cx = x + sd / 2 + k * (l + sd)
         cuts(cell, "licon", cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06, 0.17, 0.17)
         rect(cell, "li", cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
         cuts(cell, "mcon", cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06, 0.17, 0.19)
@@ -198,14 +199,14 @@ def mos(cell, x, y, w, l, gates, columns, kind, lvt=False):
         below.append((net, cx, y + w / 2, 0.29))
     bar = y + w + 0.2
     for k in range(count):
-        gx = x + SD + k * (l + SD)
+        gx = x + sd + k * (l + sd)
         rect(cell, "poly", gx, y - 0.13, gx + l, bar + 0.37)
     above, k = [], 0
     while k < count:
         end = k
         while end + 1 < count and gates[end + 1] == gates[k]:
             end += 1
-        gx1, gx2 = x + SD + k * (l + SD), x + SD + end * (l + SD) + l
+        gx1, gx2 = x + sd + k * (l + sd), x + sd + end * (l + sd) + l
         grow = max(0.0, (0.37 - (gx2 - gx1)) / 2)
         gx1, gx2 = gx1 - grow, gx2 + grow
         rect(cell, "poly", gx1, bar, gx2, bar + 0.37)
@@ -219,14 +220,17 @@ def mos(cell, x, y, w, l, gates, columns, kind, lvt=False):
     return below, above, x_end
 
 
-def row(cell, y, devices, kind, x=0.0):
+def row(cell, y, devices, kind, x=0.0, routed=None, order=sorted, spread=None):
     """Place transistors side by side in one ring and route them to met2 tracks.
 
     devices are (w, l, gates, columns, lvt). Source-drain tracks lie below the
-    ring, gate tracks above. Returns the tracks and the top of the row.
+    ring, gate tracks above. Returns the tracks and the top of the row. Only the
+    source-drain nets in routed get a track where routed is given, order sorts
+    the tracks, and spread widens the columns of a short device whose fingers
+    have gates of their own, so that their contact pads clear each other.
     """
     supply = "vss" if kind == "n" else "vdd"
-    sd_nets = {supply} | {n for d in devices for n in d[3]}
+    sd_nets = {supply} | {n for d in devices for n in d[3] if routed is None or n in routed}
     gate_nets = {n for d in devices for n in d[2]}
     ring_y1 = y + len(sd_nets) * TRACK + 0.6
     base = ring_y1 + 1.5
@@ -234,14 +238,17 @@ def row(cell, y, devices, kind, x=0.0):
     ring_y2 = base + height + 1.6
     cursor, below, above = x + 2.0, [], []
     for w, l, gates, columns, lvt in devices:
-        pins_below, pins_above, cursor = mos(cell, cursor, base, w, l, gates, columns, kind, lvt)
-        below += pins_below
+        sd = SD
+        if spread and l < 0.5 and any(a != b for a, b in zip(gates, gates[1:])):
+            sd = spread
+        pins_below, pins_above, cursor = mos(cell, cursor, base, w, l, gates, columns, kind, lvt, sd)
+        below += [pin for pin in pins_below if routed is None or pin[0] in routed]
         above += pins_above
         cursor += 1.2
     ring(cell, x, ring_y1, cursor + 0.8, ring_y2, "ptap" if kind == "n" else "ntap")
     below.append((supply, x + 0.25, ring_y1 + 0.6, 0.3))
-    tracks = channel(cell, below, ring_y1 - 0.6, -TRACK, keep=[supply] + sorted(sd_nets - {supply}))
-    tracks_above = channel(cell, above, ring_y2 + 0.8, TRACK, keep=sorted(gate_nets))
+    tracks = channel(cell, below, ring_y1 - 0.6, -TRACK, keep=[supply] + order(sd_nets - {supply}))
+    tracks_above = channel(cell, above, ring_y2 + 0.8, TRACK, keep=order(gate_nets))
     top = ring_y2 + 0.8 + len(gate_nets) * TRACK
     return [tracks, tracks_above], top, cursor + 0.8
 

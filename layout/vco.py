@@ -72,7 +72,7 @@ def devices():
 
 
 def chain(table, names):
-    """Return w, l, the gate of each finger and the net of each column of one diffusion.
+    """Return w, l, the gate of each finger, the net of each column and lvt (never) of one diffusion.
 
     A name written NAME*N is one device drawn as N fingers of w/N.
     """
@@ -92,44 +92,11 @@ def chain(table, names):
             assert columns[-1] in (drain, source), f"vco: {name} does not continue its diffusion"
             columns.append(source if columns[-1] == drain else drain)
             gates.append(gate)
-    return width, first[5], gates, columns
-
-
-def mos(cell, x, y, w, l, gates, columns, kind):
-    # Widen the columns where neighbouring short fingers have their own gate contacts.
-    saved = core.SD
-    if l < 0.5 and any(a != b for a, b in zip(gates, gates[1:])):
-        core.SD = SPREAD_SD
-    try:
-        return core.mos(cell, x, y, w, l, gates, columns, kind)
-    finally:
-        core.SD = saved
+    return width, first[5], gates, columns, False
 
 
 def ordered(nets):
     return sorted(nets, key=lambda net: (TRACKS.index(net) if net in TRACKS else len(TRACKS), net))
-
-
-def row(cell, y, diffusions, kind, routed):
-    """Place diffusions side by side in one ring and route their routed nets to met2 tracks."""
-    supply = "vss" if kind == "n" else "vdd"
-    sd_nets = {supply} | {n for d in diffusions for n in d[3] if n in routed}
-    gate_nets = {n for d in diffusions for n in d[2]}
-    ring_y1 = y + len(sd_nets) * core.TRACK + 0.6
-    base = ring_y1 + 1.5
-    ring_y2 = base + max(d[0] for d in diffusions) + 1.6
-    cursor, below, above = 2.0, [], []
-    for w, l, gates, columns in diffusions:
-        pins_below, pins_above, cursor = mos(cell, cursor, base, w, l, gates, columns, kind)
-        below += [pin for pin in pins_below if pin[0] in routed]
-        above += pins_above
-        cursor += 1.2
-    core.ring(cell, 0.0, ring_y1, cursor + 0.8, ring_y2, "ptap" if kind == "n" else "ntap")
-    below.append((supply, 0.25, ring_y1 + 0.6, 0.3))
-    tracks = core.channel(cell, below, ring_y1 - 0.6, -core.TRACK, keep=[supply] + ordered(sd_nets - {supply}))
-    tracks_above = core.channel(cell, above, ring_y2 + 0.8, core.TRACK, keep=ordered(gate_nets))
-    top = ring_y2 + 0.8 + len(gate_nets) * core.TRACK
-    return [tracks, tracks_above], top, cursor + 0.8
 
 
 def draw_vco(out):
@@ -143,7 +110,7 @@ def draw_vco(out):
     # route a net only where it has more than one column, or is a gate or a port
     uses = {}
     for _, diffusions in rows:
-        for _, _, gates, columns in diffusions:
+        for _, _, gates, columns, _ in diffusions:
             for net in columns:
                 uses[net] = uses.get(net, 0) + 1
             for net in gates:
@@ -153,7 +120,8 @@ def draw_vco(out):
     # stack the rows
     groups, top, right, ramp_track, vss_track = [], 0.0, 0.0, None, None
     for kind, diffusions in rows:
-        tracks, top, width = row(cell, top + 1.0, diffusions, kind, routed)
+        tracks, top, width = core.row(cell, top + 1.0, diffusions, kind, routed=routed, order=ordered,
+                                      spread=SPREAD_SD)
         groups += tracks
         right = max(right, width)
         if ramp_track is None and "ramp" in tracks[0]:
