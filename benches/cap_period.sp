@@ -15,7 +15,7 @@ xpad sens vdd 0 lp_pad
 cpad_extra sens 0 {cpad_extra}
 vcol colx 0 0
 rcol colx col_b 500
-xcol vdd sens col_b lp_column_loaded rsens=100k cacross={cacross_extra}
+xcol vdd sens col_b lp_column rsens=100k cacross={cacross_extra}
 
 xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
 cout out 0 0.2p

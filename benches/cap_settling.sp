@@ -19,7 +19,7 @@ vc2 c2x 0 pwl(0 {vdd} {tstep+10n} {vdd} {tstep+12n} 0)
 rc1 c1x c1_b 500
 rc2 c2x c2_b 500
 xcol1 vdd sens c1_b lp_column rsens=100k
-xcol2 vdd sens c2_b lp_column_loaded rsens=1meg cacross=50e-12
+xcol2 vdd sens c2_b lp_column rsens=1meg cacross=50e-12
 
 xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
 cout out 0 0.2p

@@ -9,13 +9,13 @@ xesdp pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=100 perim=40
 xesdn vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=100 perim=40
 .ends lp_pad
 
-* one column, array switch in series with the sensor and its 2 pF
-.subckt lp_column vdd pad sel_b rsens=300k
+* one column, array switch in series with the sensor and its 2 pF, plus cacross
+.subckt lp_column vdd pad sel_b rsens=300k cacross=0
 * Array switch of L 0.5 um for pA when idle, two fingers of 60 um for about 100 ohm
 * at slow_cold, around one shared drain with both sources on the well outside.
 xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=2 ad=34.8 as=34.8 pd=121.16 ps=241.16
 rsens top pad {rsens}
-csens top pad 2p
+csens top pad {2e-12 + cacross}
 .ends lp_column
 
 * enable rising at 2 us, 2 ns edge through 500 ohm
@@ -32,11 +32,3 @@ rsel2 sel2 0 500
 rsel3 sel3 0 500
 rsel4 sel4 0 500
 .ends lp_pad_select
-
-* one column with capacitance across the sensor beyond its own 2 pF
-.subckt lp_column_loaded vdd pad sel_b rsens=300k cacross=0
-* Array switch as in lp_column
-xsw  top sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=2 ad=34.8 as=34.8 pd=121.16 ps=241.16
-rsens top pad {rsens}
-csens top pad {2e-12 + cacross}
-.ends lp_column_loaded

@@ -36,7 +36,7 @@ xladder vss lb t1 t2 t3 t4 lp_ladder
 xmux vdd vss sens lb t1 t2 t3 t4 sel0 sel1 sel2 sel3 sel4 sum lp_mux
 xpad sens vdd vss lp_pad
 rcol col_b vss 500
-xcol vsens sens col_b lp_column_loaded rsens=300k cacross={cacross_extra}
+xcol vsens sens col_b lp_column rsens=300k cacross={cacross_extra}
 cpad_extra sens vss {cpad_extra}
 rphg phg vss 500
 rphgb vdd phg_b 500
