@@ -19,7 +19,7 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-`.ci/run` in a clean clone of commit 2f30118 (8 cores, empty HOME) took 44 min 3 s in all, with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 2431 s of it and `signoff run signoff/lapperiod_core.toml` 205 s. That is within 45 minutes but over the 30 minute aim. The CI run of commit bca9690, with lp_vco and lp_bias as schematic and without the sensor capacitance benches, took 24 min 39 s. Each converter simulation now takes about 1.4 to 1.5 times as long as it did then (ladder at tt 328 s then, 465 s now, with the same windows), because the extracted oscillator adds some 500 coupling and ground capacitors to every deck. The new cap_period and cap_settling benches add about 43 CPU minutes. The tables give each simulation's wall time in seconds in the run of 2f30118, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores. The stability figure at tt in the core's configuration includes the wait for a free core.
+`.ci/run` in a clean clone of commit 2f30118 (8 cores, empty HOME) took 44 min 3 s in all, with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 2431 s of it and `signoff run signoff/lapperiod_core.toml` 205 s. That is within 45 minutes but over the 30 minute aim. A second clean-clone run on commit 7320cb1, whose changes leave every netlist and layout as they were, took 48 min 3 s (2657 s and 220 s for the two configurations), so the wall time varies by some 10 % from run to run and the 45 minute limit is not held with margin. The CI run of commit bca9690, with lp_vco and lp_bias as schematic and without the sensor capacitance benches, took 24 min 39 s. Each converter simulation now takes about 1.4 to 1.5 times as long as it did then (ladder at tt 328 s then, 465 s now, with the same windows), because the extracted oscillator adds some 500 coupling and ground capacitors to every deck. The new cap_period and cap_settling benches add about 43 CPU minutes. The tables give each simulation's wall time in seconds in the run of 2f30118, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores. The stability figure at tt in the core's configuration includes the wait for a free core.
 
 Converter, signoff/lapperiod.toml:
 
