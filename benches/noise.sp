@@ -40,6 +40,9 @@ vin vcm_div vcm dc 0 ac 1
 
 .control
 set num_threads=1
+
+* KLU breaks .noise, so this deck goes back to the Sparse solver
+option sparse
 op
 let vsum_v = v(sum)
 let vctl_v = v(vctl)
