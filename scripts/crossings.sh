@@ -4,6 +4,8 @@ set -uo pipefail
 
 cd "$(dirname "$0")/.."
 config=runs/crossings.toml
+core_config=runs/crossings_core.toml
+corner_file=runs/crossing_corners.toml
 work=build/crossings
 result=runs/crossings.md
 benches=${CROSSINGS_BENCHES:-"startup stability mux array_switch vco period ladder"}
@@ -12,15 +14,15 @@ if [ "${1:-}" = "--table" ]; then
   table_only=1
 fi
 
-# Read the crossing corners from the configuration itself
+# Read the crossing corners
 crossings=$(python3 -c '
 import sys, tomllib
 with open(sys.argv[1], "rb") as file:
     print(" ".join(corner["name"] for corner in tomllib.load(file).get("corner", [])))
-' "$config") || exit 2
+' "$corner_file") || exit 2
 crossings=${CROSSINGS_CORNERS:-$crossings}
 if [ -z "$crossings" ]; then
-  echo "crossings: $config names no corner" >&2
+  echo "crossings: $corner_file names no corner" >&2
   exit 2
 fi
 
@@ -31,6 +33,14 @@ fingerprint() {
   md5sum cells/*.spice benches/*.sp benches/*.spice build/gds/*.gds signoff/lapperiod.toml 2>/dev/null
 }
 
+# Take the oscillator and the mux from the drawn cells' configuration, which holds their rows
+config_of() {
+  case "$1" in
+    vco|mux) echo "$core_config" ;;
+    *) echo "$config" ;;
+  esac
+}
+
 # Run one bench at one crossing
 run_case() {
   local bench=$1 corner=$2
@@ -38,7 +48,7 @@ run_case() {
   echo "crossings: $bench at $corner started"
   date -u +%H:%M:%S > "$work/$name.start"
   /usr/bin/time -f "%e %U %S" -o "$work/$name.time" \
-    signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1 --out "$work/$name" \
+    signoff sim "$(config_of "$bench")" "$bench" --corner "$corner" --samples 0 -j 1 --out "$work/$name" \
     > "$work/$name.log" 2>&1
   local status=$?
   echo "$status" > "$work/$name.status"
@@ -90,7 +100,7 @@ elif [ ! -f "$work/sources.after" ]; then
 fi
 
 # Write the table and judge every row
-python3 - "$config" "$work" "$result" "$benches" "$crossings" <<'EOF'
+python3 - "$config" "$core_config" "$corner_file" "$work" "$result" "$benches" "$crossings" <<'EOF'
 import re
 import subprocess
 import sys
@@ -98,20 +108,25 @@ import time
 import tomllib
 from pathlib import Path
 
-config, work, result = sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3])
-benches, crossings = sys.argv[4].split(), sys.argv[5].split()
+config, core_config, corner_file = sys.argv[1], sys.argv[2], sys.argv[3]
+work, result = Path(sys.argv[4]), Path(sys.argv[5])
+benches, crossings = sys.argv[6].split(), sys.argv[7].split()
 
 # Gather rows through the includes
 def load(path, rows, decks):
     with open(path, "rb") as file:
         data = tomllib.load(file)
-    if "include" in data:
-        load(data["include"], rows, decks)
+    included = data.get("include", [])
+    for part in [included] if isinstance(included, str) else included:
+        load(part, rows, decks)
     rows.extend(data.get("spec", []))
     decks.update({bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])})
 
-rows, decks = [], {}
+# Keep each bench's rows from the configuration that runs it
+rows, decks, core_rows = [], {}, []
 load(config, rows, decks)
+load(core_config, core_rows, decks)
+core_benches = {"vco", "mux"}
 
 # Pick the figures worth a line of their own
 main_figures = {
@@ -185,13 +200,14 @@ lines += [
     "",
     "Each block's shortest bench was run once at the crossings of process, supply, temperature and",
     "passives below, which the specification's ranges allow beyond the three sign-off corners. These runs are",
-    "not part of CI. The crossings are defined in runs/crossings.toml, which includes the project's",
-    "configuration and adds only the corners below.",
+    "not part of CI. The crossings are defined in runs/crossing_corners.toml. runs/crossings.toml adds them",
+    "to the converter's configuration, and runs/crossings_core.toml to the drawn cells' configuration, which",
+    "holds the rows of the mux and the oscillator.",
     "",
     "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
     "|---|---|---|---|---|",
 ]
-with open(config, "rb") as file:
+with open(corner_file, "rb") as file:
     corners = {corner["name"]: corner for corner in tomllib.load(file).get("corner", [])}
 for corner in crossings:
     entry = corners.get(corner, {})
@@ -199,7 +215,7 @@ for corner in crossings:
     lines.append(f"| {corner} | {entry.get('process', '?')} | {entry.get('vdd', '?')} | {entry.get('temp', '?')} | {passives} |")
 lines += [
     "",
-    "Every case was made by `signoff sim runs/crossings.toml BENCH --corner CROSSING --samples 0 -j 1`,",
+    "Every case was made by `signoff sim CONFIG BENCH --corner CROSSING --samples 0 -j 1`,",
     "started by scripts/crossings.sh after `make layout`, two cases at a time. Rows that carry mismatch",
     "samples are left out, because each case is one run without mismatch. A row that the specification",
     "holds at fewer corners is printed with its value but not judged. Every cell that has a layout key",
@@ -220,7 +236,7 @@ lines.append("")
 
 for bench in benches:
     cases = {corner: read_case(bench, corner) for corner in crossings}
-    bench_rows = [row for row in rows
+    bench_rows = [row for row in (core_rows if bench in core_benches else rows)
                   if row.get("figure", "").startswith(f"{bench}.") and not row.get("samples")]
     lines += [f"## {bench}", ""]
     lines.append("| Figure | " + " | ".join(crossings) + " |")
