@@ -2,8 +2,8 @@ lapperiod settling from 100 kOhm into a 1 MOhm column of 50 pF
 .include $ROOT/cells/lapperiod.spice
 .include $ROOT/benches/fixture.spice
 
-* step at 18 us, break-before-make
-.param tstep=18u
+* step at 12 us, break-before-make
+.param tstep=12u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -28,15 +28,17 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 130u
+* The run ends about 1.5 periods after the ten settled periods that the measure needs at
+* slow_cold, the slowest corner.
+tran 2n 107u
 let half = v(vdd)[0] / 2
 
-* write every rising edge of out from 12 us on
+* write every rising edge of out from 6 us on
 let edge = 1
 let previous = 0
 let t_edge = -1
 while edge < 400
-  meas tran t_edge when v(out)=$&half rise=$&edge from=12u
+  meas tran t_edge when v(out)=$&half rise=$&edge from=6u
   if t_edge <= previous
     break
   end

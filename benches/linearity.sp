@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 1 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=22.5u t2=47u t3=87.5u
+.param t1=19u t2=36.5u t3=70.5u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -32,13 +32,15 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 152u
+tran 2n 123.5u
 
 * count periods at the end of each window
+* Each window opens 10 % later than the loop is within 0.02 % of its period at tt and slow_cold,
+* and is long enough for one period more than it counts with every period 15 % long.
 compose window_key values 100e3 200e3 500e3 1e6
-compose window_start values 17u 36.5u 67u 117.5u
-compose window_end values 22.5u 47u 87.5u 152u
-compose periods values 8 8 6 5
+compose window_start values 16u 30.5u 59u 106u
+compose window_end values 19u 36.5u 70.5u 123.5u
+compose periods values 4 4 3 2
 .include $ROOT/benches/windows.ctl
 .endc
 .end

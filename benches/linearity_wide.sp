@@ -3,7 +3,7 @@ lapperiod linearity from 100 kOhm to 3 MOhm
 .include $ROOT/benches/fixture.spice
 
 * column windows, each switched break-before-make
-.param t1=22.5u t2=54u t3=123.5u t4=236u
+.param t1=15.5u t2=35u t3=86u t4=188u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -35,13 +35,15 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 402u
+tran 2n 340.5u
 
 * count periods at the end of each window
+* An error at 3 MOhm moves the fit at 100 kOhm four times over, so each window opens one period
+* of the previous column later than the loop at tt is within 0.02 % of its period.
 compose window_key values 100e3 300e3 1e6 2e6 3e6
-compose window_start values 17u 38.5u 89u 178.5u 316u
-compose window_end values 22.5u 54u 123.5u 236u 402u
-compose periods values 8 8 5 4 4
+compose window_start values 12.5u 28u 68.5u 154u 289.5u
+compose window_end values 15.5u 35u 86u 188u 340.5u
+compose periods values 4 3 2 2 2
 .include $ROOT/benches/windows.ctl
 .endc
 .end
