@@ -40,7 +40,9 @@ while edge < 400
   if t_edge <= previous
     break
   end
-  echo "$&t_edge" >> edges.dat
+  let whole_us = floor(t_edge * 1e6)
+  let rest_ps = (t_edge * 1e6 - whole_us) * 1e6
+  echo "$&whole_us $&rest_ps" >> edges.dat
   let previous = t_edge
   let edge = edge + 1
 end

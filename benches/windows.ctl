@@ -1,6 +1,7 @@
 * rising edges of out in each counting window
 * Needs the vectors window_key (resistance, tap or supply), window_start, window_end and periods, and
-* writes the key and time of every counted edge to edges.dat.
+* writes the key and time of every counted edge to edges.dat. echo keeps six digits, so each time
+* is written as whole microseconds and the picoseconds beyond them.
 let half = v(vdd)[0] / 2
 let windows = length(window_key)
 let window = 0
@@ -29,7 +30,9 @@ while window < windows
       let failed = 1
       break
     end
-    echo "$&key $&t_edge" >> edges.dat
+    let whole_us = floor(t_edge * 1e6)
+    let rest_ps = (t_edge * 1e6 - whole_us) * 1e6
+    echo "$&key $&whole_us $&rest_ps" >> edges.dat
     let previous = t_edge
     let edge = edge + 1
   end

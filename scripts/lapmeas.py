@@ -38,13 +38,28 @@ def read_table(path, columns):
     return rows
 
 
+# edge records
+
+def edge_time(whole_us, rest_ps):
+    """An edge is written as whole microseconds and the picoseconds beyond them, because
+    ngspice's echo keeps six digits, which is only 1 ns past 100 us."""
+    if whole_us < 0 or not 0 <= rest_ps <= 1e6 or whole_us != math.floor(whole_us):
+        raise MeasureError(f"edge time {whole_us} us and {rest_ps} ps out of range")
+    return whole_us * 1e-6 + rest_ps * 1e-12
+
+
+def read_edges(path):
+    """rising-edge times of a record without window keys"""
+    return [edge_time(whole_us, rest_ps) for whole_us, rest_ps in read_table(path, 2)]
+
+
 # counting windows
 
 def read_windows(path):
     """rising-edge times grouped by window key (resistance or window number)"""
     windows = {}
-    for key, time in read_table(path, 2):
-        windows.setdefault(key, []).append(time)
+    for key, whole_us, rest_ps in read_table(path, 3):
+        windows.setdefault(key, []).append(edge_time(whole_us, rest_ps))
     return {key: sorted(times) for key, times in windows.items()}
 
 
@@ -184,7 +199,7 @@ def settling_time(edges, step, tolerance, final_count=10):
 
 
 def settling(path, step, tolerance):
-    edges = [row[0] for row in read_table(path, 1)]
+    edges = read_edges(path)
     time, final, held, deviation = settling_time(edges, step, tolerance)
     return {"time_us": time * 1e6, "final_us": final * 1e6, "periods_held": held, "period_dev_pct": deviation}
 

@@ -102,7 +102,7 @@ def plot_linearity(run, out):
 def plot_settling(run, step, out):
     figure, axes = small_figure()
     for corner in CORNERS:
-        edges = sorted(row[0] for row in lapmeas.read_table(edges_file(run, "settling", corner), 1))
+        edges = sorted(lapmeas.read_edges(edges_file(run, "settling", corner)))
         time, final, _, _ = lapmeas.settling_time(edges, step, 1e-3)
         after = [(a, b - a) for a, b in zip(edges, edges[1:]) if a >= step]
         axes.plot([(a - step) * 1e6 for a, _ in after], [abs(p / final - 1) * 100 for _, p in after], "o-",
@@ -119,7 +119,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="datasheet plots from a sign-off run")
     parser.add_argument("run", help="run folder, for example build/signoff/lapperiod")
     parser.add_argument("--model", default="runs/model_sweep.csv", help="model sweep table")
-    parser.add_argument("--step", type=float, default=18e-6, help="time of the settling step, s")
+    parser.add_argument("--step", type=float, default=12e-6, help="time of the settling step, s")
     parser.add_argument("--out", default="doc", help="folder for the PNG files")
     args = parser.parse_args(argv)
     out = Path(args.out)

@@ -14,14 +14,43 @@ def write(tmp_path, name, text):
     return str(path)
 
 
+def edge_field(time):
+    """an edge time as the decks write it, whole microseconds and the picoseconds beyond"""
+    whole_us = math.floor(time * 1e6)
+    return f"{whole_us} {(time * 1e6 - whole_us) * 1e6!r}"
+
+
 def edge_rows(windows, count=5, start=0.0):
     """rising edges of each (key, period) window, one window after the other"""
     rows, time = [], start
     for key, period in windows:
         for _ in range(count + 1):
-            rows.append(f"{key} {time!r}\n")
+            rows.append(f"{key} {edge_field(time)}\n")
             time += period
     return "".join(rows)
+
+
+# edge records
+
+def test_edge_time_keeps_picoseconds_past_100_us(tmp_path):
+    # six digits would round 123.456789012 us to 123.457 us
+    assert lapmeas.edge_time(123, 456789.012) == pytest.approx(123.456789012e-6, rel=1e-13, abs=0)
+    times = lapmeas.read_edges(write(tmp_path, "e.dat", "123 456789.012\n123 456790.012\n"))
+    assert times[1] - times[0] == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_edge_fields_read_in_their_order(tmp_path):
+    # key, whole microseconds, then picoseconds
+    windows = lapmeas.read_windows(write(tmp_path, "w.dat", "7 12 345000\n7 13 0\n"))
+    assert windows[7] == pytest.approx([12.345e-6, 13e-6], rel=1e-12)
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.read_windows(write(tmp_path, "s.dat", "7 12.5 345000\n"))
+
+
+@pytest.mark.parametrize("fields", [(-1, 0), (1.5, 0), (1, -1), (1, 2e6)])
+def test_edge_time_out_of_range_fails(fields):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.edge_time(*fields)
 
 
 # best-fit line
@@ -66,11 +95,11 @@ def test_line_falling_period_fails(tmp_path):
         lapmeas.linearity(write(tmp_path, "p.dat", rows))
 
 
-@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000\n",
-                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 abc\n",
-                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 nan\n",
+@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1000\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1000 abc\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1000 nan\n",
                                   edge_rows([(1e5, 5e-7), (2e5, 1e-6)]),
-                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1e-3\n",
+                                  edge_rows([(1e5, 5e-7), (2e5, 1e-6)]) + "300000 1000 0\n",
                                   edge_rows([(1e5, 5e-7), (2e5, 1e-6), (3e5, 1.5e-6)]) + "incomplete record\n"])
 def test_line_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
@@ -108,7 +137,7 @@ def test_ladder_offset_lowers_ratio():
     assert lapmeas.ratio_error(taps, periods) == pytest.approx((1 - 201 / 202) * 100, rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7)]), edge_rows([(1e5, 5e-7)]) + "100000 0\n",
+@pytest.mark.parametrize("text", ["", edge_rows([(1e5, 5e-7)]), edge_rows([(1e5, 5e-7)]) + "100000 0 0\n",
                                   edge_rows([(1e5, 5e-7), (2e5, 0)])])
 def test_ladder_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
@@ -137,13 +166,13 @@ def test_window_worst_deviation_in_both_orders(tmp_path):
     steady = edge_rows([(1, 1.5e-6)], count=10)
     times = [index * 1.5e-6 for index in range(11)]
     times[5] += 0.03e-6
-    bumped = "".join(f"2 {time + 1e-3!r}\n" for time in times)
+    bumped = "".join(f"2 {edge_field(time + 1e-3)}\n" for time in times)
     forward = lapmeas.windows(write(tmp_path, "a.dat", steady + bumped))["period_dev_pct"]
     backward = lapmeas.windows(write(tmp_path, "b.dat", bumped + steady))["period_dev_pct"]
     assert forward == backward == pytest.approx(2.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("text", ["", "1 0\n1 1e-6\n", "1 0\n1 1e-6\n1 1e-6\n", "1 0\n1 1e-6\n1 x\n",
+@pytest.mark.parametrize("text", ["", "1 0 0\n1 1 0\n", "1 0 0\n1 1 0\n1 1 0\n", "1 0 0\n1 1 0\n1 2 x\n",
                                   edge_rows([(1, 1.5e-6)]) + "incomplete record\n"])
 def test_window_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
@@ -202,7 +231,7 @@ def test_capacitance_needs_reference_and_loaded_case(tmp_path, windows):
         lapmeas.capacitance(write(tmp_path, "c.dat", edge_rows(windows)))
 
 
-@pytest.mark.parametrize("text", ["", "0 1e-6\n0 2e-6\nincomplete record\n", "0 1e-6 2\n"])
+@pytest.mark.parametrize("text", ["", "0 1 0\n0 2 0\nincomplete record\n", "0 1 0 2\n"])
 def test_capacitance_garbled_input_fails(tmp_path, text):
     with pytest.raises(lapmeas.MeasureError):
         lapmeas.capacitance(write(tmp_path, "c.dat", text))
@@ -271,7 +300,7 @@ def test_settling_unsettled_record_fails():
 
 def test_settling_garbled_file_fails(tmp_path):
     with pytest.raises(lapmeas.MeasureError):
-        lapmeas.settling(write(tmp_path, "e.dat", "1e-6\nx\n"), 0, 1e-3)
+        lapmeas.settling(write(tmp_path, "e.dat", "1 0\n2 x\n"), 0, 1e-3)
 
 
 # window noise
