@@ -1,6 +1,8 @@
 * rising edges of out in each counting window
 * Needs the vectors window_key (resistance, tap or supply), window_start, window_end and periods, and
-* writes the key and time of every counted edge to edges.dat.
+* writes the key and time of every counted edge to edges.dat. Echo prints six digits, which is
+* 0.1 ns beyond 10 us, so a deck that sets edges_from_start writes each edge's time from its
+* window's start instead, to 0.01 ns or better.
 let half = v(vdd)[0] / 2
 let windows = length(window_key)
 let window = 0
@@ -29,7 +31,11 @@ while window < windows
       let failed = 1
       break
     end
-    echo "$&key $&t_edge" >> edges.dat
+    let t_record = t_edge
+    if $?edges_from_start
+      let t_record = t_edge - from
+    end
+    echo "$&key $&t_record" >> edges.dat
     let previous = t_edge
     let edge = edge + 1
   end
