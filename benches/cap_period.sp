@@ -24,14 +24,24 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
+set edges_from_start
 
 * Run the fixture's 2 pF column first, then 50 pF more from the pad to vss,
 * across the sensor, and split between them. Each case starts again from en,
-* because the pad's capacitance can't be switched like a column.
+* because the pad's capacitance can't be switched like a column. A change from
+* the 50 pF column to the 2 pF one also settles slower than a restart, as the
+* open column's top node relaxes (to 0.002 % in 16 us at tt).
 foreach case 0 1 2 3
+  * Stop 3.3 us after each window opens, 5.5 periods of 0.6 us (20 % long).
+  set window_from = 14u
+  set window_to = 17.3u
   if $case = 0
     alterparam cpad_extra = 0
     alterparam cacross_extra = 0
+
+    * The 2 pF column settles from above and needs 2 us more at slow_cold.
+    set window_from = 16u
+    set window_to = 19.3u
   end
   if $case = 1
     alterparam cpad_extra = 50e-12
@@ -46,13 +56,13 @@ foreach case 0 1 2 3
     alterparam cacross_extra = 25e-12
   end
   reset
-  tran 2n 23.5u
+  tran 2n $window_to
 
-  * count 8 periods once settled
+  * count 4 periods once settled
   compose window_key values $case
-  compose window_start values 17u
-  compose window_end values 23.5u
-  compose periods values 8
+  compose window_start values $window_from
+  compose window_end values $window_to
+  compose periods values 4
   .include $ROOT/benches/windows.ctl
 end
 .endc
