@@ -20,13 +20,15 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 59.5u
+set edges_from_start
+tran 2n 37u
 
-* count 16 output periods once settled
+* Count 4 output periods once settled. Periods are within 0.02 % of their
+* final value from 28 us at slow_cold, and the window holds 5 periods 15 % long.
 compose window_key values 300e3
-compose window_start values 30u
-compose window_end values 59.5u
-compose periods values 16
+compose window_start values 28u
+compose window_end values 37u
+compose periods values 4
 .include $ROOT/benches/windows.ctl
 
 * mean period and gain

@@ -20,13 +20,14 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 56u
+set edges_from_start
+tran 2n 37u
 
-* count 16 output periods from 26 us, 24 us after en
+* count 4 output periods from 28 us, 26 us after en, as the period bench does
 compose window_key values 300e3
-compose window_start values 26u
-compose window_end values 56u
-compose periods values 16
+compose window_start values 28u
+compose window_end values 37u
+compose periods values 4
 .include $ROOT/benches/windows.ctl
 .endc
 .end
