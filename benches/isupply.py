@@ -77,7 +77,7 @@ def main():
         "$ROOT": ROOT,
         "$OUT_PERIOD": f"{period:.6g}",
         "$OUT_WIDTH": f"{period / 2 - 2e-9:.6g}",
-        "$STOP_TIME": f"{140e-9 + period:.6g}",
+        "$STOP_TIME": f"{100e-9 + period:.6g}",
     }
     counter = run_deck("isupply_counter", values, [header], folder)
     if "counter_ua" not in counter:

@@ -26,27 +26,30 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 41.5u
+set edges_from_start
+tran 2n 17.3u
 
-* count 40 whole output periods
+* count 4 whole output periods once settled, with room for 5.5 periods 20 % long
 compose window_key values 100e3
-compose window_start values 17u
-compose window_end values 41.5u
-compose periods values 40
+compose window_start values 14u
+compose window_end values 17.3u
+compose periods values 4
 .include $ROOT/benches/windows.ctl
 
 * average over those periods, sensor included
 let t_first = -1
 let t_last = -1
 let from = window_start[0]
+let count = periods[0]
+let stop = count + 1
 meas tran t_first when v(out)=$&half rise=1 from=$&from
-meas tran t_last when v(out)=$&half rise=41 from=$&from
+meas tran t_last when v(out)=$&half rise=$&stop from=$&from
 if t_first < 0 or t_last < 0
   echo "isupply: out did not toggle in the window"
 else
   meas tran idd_avg avg i(vdd) from=$&t_first to=$&t_last
   let converter_ua = -idd_avg * 1e6
-  let period_us = (t_last - t_first) / 40 * 1e6
+  let period_us = (t_last - t_first) / count * 1e6
   echo "converter_ua = $&converter_ua"
   echo "period_us = $&period_us"
 end

@@ -11,8 +11,9 @@ rtest test_en 0 500
 vclk clk_drive 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
 rclk clk_drive clk_ref 50
 
-* out at the converter's period, 2 ns edges through 500 ohm
-vout out_drive 0 pulse(0 {vdd} 120n 2n 2n $OUT_WIDTH $OUT_PERIOD)
+* out at the converter's period from 80 ns, 30 ns after the reset synchronizer
+* lets go, 2 ns edges through 500 ohm
+vout out_drive 0 pulse(0 {vdd} 80n 2n 2n $OUT_WIDTH $OUT_PERIOD)
 rout out_drive out 500
 
 xcounter vdd 0 clk_ref en test_en out
