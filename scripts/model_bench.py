@@ -218,8 +218,9 @@ def blocks(env, rsens=RSENS):
     for key in ("vos_mv", "ci_pf", "gbw_mhz", "cs_pf", "beta"):
         figures[key] = amplifier[key]
 
-    # summing node in the loop's own conditions
-    tstop = 18e-6
+    # Summing node in the loop's own conditions. Its figures settle by 8 us at slow_cold,
+    # and 5 us more hold 5 cycles 15 % long.
+    tstop = 13e-6
     run_deck(env, "loop", "benches/model/loop.sp",
              params={"ratio": ratio, "rsens": rsens, "vctl_fixed": vco["vctl_v"]},
              csparams={"tstop": tstop})
