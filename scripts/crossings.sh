@@ -33,10 +33,10 @@ fingerprint() {
   md5sum cells/*.spice benches/*.sp benches/*.spice build/gds/*.gds signoff/lapperiod.toml 2>/dev/null
 }
 
-# Take the oscillator and the mux from the drawn cells' configuration, which holds their rows
+# Take the oscillator, the mux and the stability bench from the drawn cells' configuration, which holds their rows
 config_of() {
   case "$1" in
-    vco|mux) echo "$core_config" ;;
+    vco|mux|stability) echo "$core_config" ;;
     *) echo "$config" ;;
   esac
 }
@@ -126,7 +126,7 @@ def load(path, rows, decks):
 rows, decks, core_rows = [], {}, []
 load(config, rows, decks)
 load(core_config, core_rows, decks)
-core_benches = {"vco", "mux"}
+core_benches = {"vco", "mux", "stability"}
 
 # Pick the figures worth a line of their own
 main_figures = {
@@ -202,7 +202,7 @@ lines += [
     "passives below, which the specification's ranges allow beyond the three sign-off corners. These runs are",
     "not part of CI. The crossings are defined in runs/crossing_corners.toml. runs/crossings.toml adds them",
     "to the converter's configuration, and runs/crossings_core.toml to the drawn cells' configuration, which",
-    "holds the rows of the mux and the oscillator.",
+    "holds the rows of the mux, the oscillator and the phase margin.",
     "",
     "| Crossing | Process | vdd (V) | Temperature (C) | Resistors and capacitors |",
     "|---|---|---|---|---|",
