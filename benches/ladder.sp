@@ -3,7 +3,9 @@ lapperiod ladder taps in turn
 .include $ROOT/benches/fixture.spice
 
 * tap windows, each switched break-before-make
-.param t1=23u t2=49u t3=85.5u
+* Each wait holds about six periods of the new tap, after which the loop was within 0.01 % of
+* its final period at slow_cold and with high passives. Each window holds one spare period at +30 %.
+.param t1=19.5u t2=35.5u t3=61u
 
 * supply and inputs
 vdd vdd 0 {vdd}
@@ -30,13 +32,13 @@ cout out 0 0.2p
 
 .control
 set num_threads=1
-tran 2n 139.5u
+tran 2n 107.2u
 
 * count periods at the end of each window
 compose window_key values 100e3 200e3 400e3 800e3
-compose window_start values 17u 37u 67u 113.5u
-compose window_end values 23u 49u 85.5u 139.5u
-compose periods values 8 8 6 4
+compose window_start values 16u 30u 53u 91.5u
+compose window_end values 19.5u 35.5u 61u 107.2u
+compose periods values 4 3 2 2
 .include $ROOT/benches/windows.ctl
 .endc
 .end
