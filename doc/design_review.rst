@@ -356,3 +356,40 @@ names another run.
        behind the resistor too. The resistor reads 5000 / 5530 / 4437 ohm
        (mux bench, printed), R0 5358 / 6071 / 4762 ohm, and period_typical
        0.0007 % at tt after the trim.
+
+Review of the drawn oscillator, the bias and the series resistor
+----------------------------------------------------------------
+
+The converter held every row with lp_vco and lp_bias drawn and the pad's
+series resistor in place. The cost of its sign-off was then measured against
+what a small machine can run. The other findings of this review come with the
+work that covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - Sign-off outgrew a small machine. The clean-clone run of 8a1ac8e took
+       320 CPU-minutes and 47 min 15 s on 8 cores, so a 2-core machine would
+       need some 160 minutes, past the 120 that a CI run may take. Device
+       evaluation is most of a converter run and every deck caps the step at
+       2 ns, so the cost follows simulated time; the twenty mismatch runs
+       were about 40 % of it.
+     - high
+     - KLU and reltol 3e-4 with gear, the oscillator's bench and the phase
+       margin with sensor capacitance in the drawn cells' configuration only,
+       and every converter bench's start, waits and windows cut to the
+       settling that probes of every out edge showed. No row, corner or
+       sample was dropped, and no figure moved by more than a tenth of its
+       margin.
+     - The CPU figure of each clean-clone CI run in the design notes. The run
+       of a99ad6d took 125 CPU-minutes and 17 min 53 s on 8 cores, with
+       SIGNOFF PASS on both configurations. On equal hardware that is about
+       two thirds of the old decks' cost (an estimate from single runs of
+       the old decks), not half.

@@ -17,64 +17,54 @@ lp_counter, a synthesized period counter on sky130_fd_sc_hd, counts 50 MHz refer
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit 2f30118 with an empty HOME on 8 cores, 44 min 3 s, SIGNOFF PASS on both configurations). The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit a99ad6d with an empty HOME on 8 cores, 17 min 53 s and 125 CPU-minutes, SIGNOFF PASS on both configurations). The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 ### Converter (signoff/lapperiod.toml)
 
 <!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical | at most 2 % | 0.0007083 |  |  |  | 100 % | extracted cells | pass |
-| period_corners | at most 15 % | 0.0007083 | 12.31 | 11.57 |  | 18 % | extracted cells | pass |
+| period_typical | at most 2 % | 0.001833 |  |  |  | 100 % | extracted cells | pass |
+| period_corners | at most 15 % | 0.001833 | 12.31 | 11.57 |  | 18 % | extracted cells | pass |
 | output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted cells | pass |
-| linearity | at most 0.5 % of reading | 0.06305 | 0.07541 | 0.07686 |  | 85 % | extracted cells | pass |
-| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.009402 to 0.3359 | 78 % | extracted cells | pass |
+| linearity | at most 0.5 % of reading | 0.0657 | 0.08173 | 0.07693 |  | 84 % | extracted cells | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.0141 to 0.3333 | 78 % | extracted cells | pass |
 | noise | at most 0.02 % rms | 0.002294 | 0.002431 |  |  | 88 % | extracted cells | pass |
-| settling | at most 200 us | 27.59 | 29.92 | 25.3 |  | 85 % | extracted cells | pass |
-| supply | at most 0.2 % | 0.02166 | 0.02968 | 0.01131 |  | 85 % | extracted cells | pass |
+| settling | at most 200 us | 25.76 | 31.09 | 25.89 |  | 84 % | extracted cells | pass |
+| supply | at most 0.2 % | 0.022 | 0.02953 | 0.01131 |  | 85 % | extracted cells | pass |
 | stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
-| startup | at most 20 us | 0.2045 | 0.3222 | 0.1409 |  | 98 % | extracted cells | pass |
+| startup | at most 20 us | 0.2041 | 0.3218 | 0.1407 |  | 98 % | extracted cells | pass |
 | startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
-| supply_current | at most 90 uA | 68.31 |  |  |  | 24 % | extracted cells and counter cells | pass |
-| model | at most 0.5 % | 0.02628 | 0.01474 | 0.0285 |  | 94 % | model against extracted cells | pass |
-| linearity_wide (stretch) | at most 0.5 % of reading | 0.06656 |  |  |  |  | extracted cells | printed, gates nothing |
+| supply_current | at most 90 uA | 68.26 |  |  |  | 24 % | extracted cells and counter cells | pass |
+| model | at most 0.5 % | 0.0235 | 0.01288 | 0.02767 |  | 94 % | model against extracted cells | pass |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.08864 |  |  |  |  | extracted cells | printed, gates nothing |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL around the model | pass |
 | reset_test | at most 0 | 0 |  |  |  |  | RTL | pass |
 | flow_setup | at least 0 ns | 10.58 |  |  |  |  | routed counter | pass |
 | flow_hold | at least 0 ns | 0.1076 |  |  |  |  | routed counter | pass |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed counter | pass |
-| stability_cap_pad | at least 60 deg | 93.6 | 95.16 | 91.14 |  | 52 % | extracted cells | pass |
-| stability_cap_across | at least 60 deg | 94.34 | 98.51 | 91.54 |  | 53 % | extracted cells | pass |
-| stability_cap_split | at least 60 deg | 93.8 | 96.02 | 91.25 |  | 52 % | extracted cells | pass |
-| cap_period_move | at most 0.1 % | 0.041 | 0.006412 | 0.04929 |  | 51 % | extracted cells | pass |
-| cap_period_deviation | at most 1 % | 0.01688 | 0.01496 | 0.01643 |  | 98 % | extracted cells | pass |
-| cap_settling | at most 200 us | 26.65 | 28.89 | 24.63 |  | 86 % | extracted cells | pass |
-| cap_settling_deviation | at most 1 % | 0.01802 | 0.00975 | 0.003658 |  | 98 % | extracted cells | pass |
-| ladder_corners | at most 1.5 % | 0.1788 | 0.1739 | 0.2738 |  | 82 % | extracted cells | pass |
-| supply_mismatch | at most 0.2 % | 0.1103 |  |  | 10 samples, 0.005012 to 0.1103 | 45 % | extracted cells | pass |
+| cap_period_move | at most 0.1 % | 0.04196 | 0.004275 | 0.04874 |  | 51 % | extracted cells | pass |
+| cap_period_deviation | at most 1 % | 0.003859 | 0.01197 | 0.001643 |  | 99 % | extracted cells | pass |
+| cap_settling | at most 200 us | 29.53 | 29.7 | 25.02 |  | 85 % | extracted cells | pass |
+| cap_settling_deviation | at most 1 % | 0.002146 | 0.01602 | 0.00208 |  | 98 % | extracted cells | pass |
+| ladder_corners | at most 1.5 % | 0.1791 | 0.1793 | 0.2764 |  | 82 % | extracted cells | pass |
+| supply_mismatch | at most 0.2 % | 0.1101 |  |  | 10 samples, 0.005513 to 0.1101 | 45 % | extracted cells | pass |
 | open_sensor_static | at least 1311 us | 2998 | 2998 | 1827 |  | 39 % | extracted cells | pass |
 | pad_short_static | at least 1311 us | 2997 | 2997 | 2998 |  | 129 % | extracted cells | pass |
-| period_deviation | at most 1 % | 0.005833 | 0.00371 | 4.108e-13 |  | 99 % | extracted cells | pass |
+| period_deviation | at most 1 % | 0.001167 | 0.0092 | 0.001885 |  | 99 % | extracted cells | pass |
 | first_edge_delay | at least 1 | 10.67 | 16.78 | 5.502 |  | 450 % | extracted cells | pass |
-| linearity_deviation | at most 1 % | 0.01447 | 0.01084 | 0.01372 |  | 99 % | extracted cells | pass |
-| ladder_deviation | at most 1 % | 0.01908 | 0.01227 | 0.02899 |  | 97 % | extracted cells | pass |
-| ladder_deviation_mismatch | at most 1 % | 0.03169 |  |  | 10 samples, 0.0101 to 0.03169 | 97 % | extracted cells | pass |
-| settling_deviation | at most 1 % | 0.01154 | 0.01409 | 0.01166 |  | 99 % | extracted cells | pass |
-| supply_deviation | at most 1 % | 0.004999 | 0.002969 | 0.003769 |  | 100 % | extracted cells | pass |
-| supply_deviation_mismatch | at most 1 % | 0.005847 |  |  | 10 samples, 0.004155 to 0.005847 | 99 % | extracted cells | pass |
-| isupply_deviation | at most 1 % | 0.0164 |  |  |  | 98 % | extracted cells and counter cells | pass |
-| linearity_wide_deviation | at most 1 % | 0.01134 |  |  |  | 99 % | extracted cells | pass |
+| linearity_deviation | at most 1 % | 0.001447 | 0.006411 | 0.003366 |  | 99 % | extracted cells | pass |
+| ladder_deviation | at most 1 % | 0.002033 | 0.01023 | 0.005799 |  | 99 % | extracted cells | pass |
+| ladder_deviation_mismatch | at most 1 % | 0.005048 |  |  | 10 samples, 0.001018 to 0.005048 | 99 % | extracted cells | pass |
+| settling_deviation | at most 1 % | 0.001701 | 0.009932 | 0.002081 |  | 99 % | extracted cells | pass |
+| supply_deviation | at most 1 % | 0.003167 | 0.004452 | 0.001131 |  | 100 % | extracted cells | pass |
+| supply_deviation_mismatch | at most 1 % | 0.005848 |  |  | 10 samples, 0.001001 to 0.005848 | 99 % | extracted cells | pass |
+| isupply_deviation | at most 1 % | 0.002412 |  |  |  | 100 % | extracted cells and counter cells | pass |
+| linearity_wide_deviation | at most 1 % | 0.003556 |  |  |  | 100 % | extracted cells | pass |
 | array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
 | array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
-| array_switch_idle_leakage | at most 0.2 nA | 1.481e-05 | 5.296e-06 | 0.005031 |  | 97 % | schematic | pass |
-| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
-| vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
-| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
-| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
-| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
-| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
-| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
-| divider_ratio | at most 0.2 % | 5.139e-11 | 2.585e-11 | 5.613e-11 |  | 100 % | extracted cells | pass |
+| array_switch_idle_leakage | at most 0.2 nA | 1.415e-05 | 4.634e-06 | 0.005031 |  | 97 % | schematic | pass |
+| divider_ratio | at most 0.2 % | 1.302e-11 | 5.318e-11 | 7.594e-12 |  | 100 % | extracted cells | pass |
 
 ### Drawn cells on their own (signoff/lapperiod_core.toml)
 
@@ -117,7 +107,7 @@ The array switch that selects a column belongs to the sensor chip. The converter
 | Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
 | Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
 
-The fixture's figures come from the array_switch bench in the CI run of commit 2f30118, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+The fixture's figures come from the array_switch bench in the CI run of commit a99ad6d, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
 
 ## Set-up
 

@@ -19,45 +19,70 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 
 ## Run times
 
-`.ci/run` in a clean clone of commit 2f30118 (8 cores, empty HOME) took 44 min 3 s in all, with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 2431 s of it and `signoff run signoff/lapperiod_core.toml` 205 s. That is within 45 minutes but over the 30 minute aim. A second clean-clone run on commit 7320cb1, whose changes leave every netlist and layout as they were, took 48 min 3 s (2657 s and 220 s for the two configurations), so the wall time varies by some 10 % from run to run and the 45 minute limit is not held with margin. The CI run of commit bca9690, with lp_vco and lp_bias as schematic and without the sensor capacitance benches, took 24 min 39 s. Each converter simulation now takes about 1.4 to 1.5 times as long as it did then (ladder at tt 328 s then, 465 s now, with the same windows), because the extracted oscillator adds some 500 coupling and ground capacitors to every deck. The new cap_period and cap_settling benches add about 43 CPU minutes. The tables give each simulation's wall time in seconds in the run of 2f30118, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores. The stability figure at tt in the core's configuration includes the wait for a free core.
+`.ci/run` in a clean clone of commit a99ad6d (8 cores, empty HOME) took 17 min 53 s of wall time and 125 CPU-minutes (124 min 16 s user and 58 s system, as `time` prints them), with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 935 s of it and `signoff run signoff/lapperiod_core.toml` 134 s. On a machine of two cores of the same speed it would take a little over an hour.
+
+The clean-clone run of 8a1ac8e took 320 CPU-minutes and 47 min 15 s on the machine of that time, which was slower than the one of this run: the old period deck took 212 s there (run of 2f30118) and 116 CPU s here. An estimate for the old decks on this machine, added up from single runs of them with KLU made while the decks were cut (two of the ten ladder samples, every supply sample, one corner or three of the other benches, scaled to the rest), is about 190 CPU-minutes, so on equal hardware this version costs about two thirds of the old one. The old sign-off was not run whole on this machine. On a machine as slow as that of the run of 8a1ac8e, the same run would take about 210 CPU-minutes, over the 160 CPU-minute bar but still within 120 minutes of wall time on two cores. The macro's single extraction and the high range must therefore fit by cutting simulated time further.
+
+The cost was cut in four ways, and no row, corner or mismatch sample was dropped.
+
+- The converter configuration factors with KLU. The noise deck goes back to Sparse with `option sparse` in its control section, because KLU breaks .noise, and reads 0.0022941 % at tt as before.
+- reltol went from 1e-4 to 3e-4, with gear kept. The period bench at tt took 80 CPU s against 99 s, and cap_period at fast_hot 277 s against 357 s, while cap_period_move there moved from 0.0474 % to 0.0493 % (`signoff sim`, extracted cells, old decks). The convergence check was rerun with it (runs/convergence.md): halving the step from 2 ns moves the period by 0.0027 % with gear.
+- The oscillator's bench and the phase margin with 50 pF of sensor capacitance run in the drawn cells' configuration only, on the same extracted cells, where they ran twice before.
+- Every converter bench's start, waits and windows were cut to the settling that probe decks showed. A probe is a copy of a deck that writes every rising edge of out after en, run at tt, slow_cold and fast_hot (and typical_passives_high for the ladder and period). Each window now opens where the period is within 0.01 to 0.02 % of its final value at the slowest of those corners, and holds one period more than it counts with every period 15 % long (30 % on the ladder, whose units follow the resistor corner). Because a transient simulation is noiseless, a window of two to four settled periods gives the same mean as a longer one, and an even count cancels the ±0.002 % alternation of consecutive periods at the 2 ns step.
+
+The table gives each changed deck's simulated time and one figure before and after, at the corner where it lies nearest its limit or moved most. Before is the CI run of 2f30118 and after the CI run of a99ad6d, both on the extracted cells. Every figure of these benches at every corner moved by less than a tenth of its row's margin. The largest share is the wide linearity at tt, which moved 0.022 % against a tenth of 0.043 %, because its old 3 MOhm window still counted unsettled periods (see Linearity windows on unsettled periods).
+
+| Bench | Simulated time, before and after | What changed | Figure | Before | After |
+|---|---|---|---|---|---|
+| ladder | 139.5 us, 107.2 us | windows of 4, 3, 2 and 2 periods after waits of 14, 10.5, 17.5 and 30.5 us | ladder_corners at fast_hot | 0.2738 % | 0.2764 % |
+| supply | 81.5 us, 64.2 us | windows of 4 periods, ramp of 4 us in place of 8 us, second window 12.5 us after the ramp | supply_mismatch, worst of 10 samples | 0.1103 % | 0.1101 % |
+| linearity | 152 us, 123.5 us | windows of 4, 4, 3 and 2 periods | linearity at slow_cold | 0.07541 % | 0.08173 % |
+| linearity_wide | 402 us, 340.5 us | windows of 4, 3, 2, 2 and 2 periods | linearity_wide at tt | 0.06656 % | 0.08864 % |
+| settling | 130 us, 107 us | step at 12 us in place of 18 us, edges written from 6 us | settling at slow_cold | 29.92 us | 31.09 us |
+| cap_settling | 130 us, 107 us | as settling | cap_settling at tt | 26.65 us | 29.53 us |
+| cap_period | 94 us, 71.2 us | windows of 4 periods from 14 us, 16 us for the 2 pF case | cap_period_move at fast_hot | 0.04929 % | 0.04874 % |
+| period | 59.5 us, 37 us | window of 4 periods from 28 us | period_corners at slow_cold | 12.31 % | 12.31 % |
+| model | converter 56 us, 37 us; loop record 18 us, 13 us | converter window as in the period bench | model at fast_hot | 0.0285 % | 0.02767 % |
+| isupply | converter 41.5 us, 17.3 us; counter 0.658 us, 0.618 us | current averaged over 4 settled periods from 14 us | supply_current at tt | 68.31 uA | 68.26 uA |
+
+The settling figure moves in steps of about one 5 us period with the oscillator's phase at the step, which is why cap_settling at tt moved by 2.9 us. The settling runs end about 1.5 periods after the ten settled periods that the measure needs at slow_cold. The supply ramp of 4 us is faster than the loop follows, as the old 8 us ramp was too (the period ran 37 % and 20 % short during them), and both give the same period at vdd_hi at tt. Folding the 2 pF reference of cap_period into the across-sensor run as a column change was tried at tt and dropped, because a restart from en settles sooner: closing a 50 pF column pushes about 30 pC into the pad, and opening it leaves the idle column's top node to relax for 16 us. A start at 1 MOhm or 800 kOhm, with the columns or taps stepped down, settles more slowly than the ascending order (47 us from en at 800 kOhm and tt). open_sensor is unchanged, because its figure is the longest interval without an edge in its 3 ms run, so a shorter run would move the figure at tt by far more than a tenth of its margin.
+
+The tables give each simulation's wall time in seconds in the CI run of a99ad6d, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores (about 317 CPU s in a run of `make flow`). The stability figure at tt in the drawn cells' configuration includes the wait for a free core.
 
 Converter, signoff/lapperiod.toml:
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
 | array_switch | 0 | 0 | 0 |  |
-| cap_period | 538 | 476 | 589 |  |
-| cap_settling | 314 | 311 | 343 |  |
+| cap_period | 217 | 190 | 238 |  |
+| cap_settling | 127 | 122 | 148 |  |
 | divider | 0 | 0 | 0 |  |
-| flow | 249 |  |  |  |
-| isupply | 447 |  |  |  |
-| ladder | 465 | 426 | 542 | 10 runs, 468 to 558 |
-| linearity | 506 | 511 | 542 |  |
-| linearity_wide | 696 |  |  |  |
-| logic | 27 |  |  |  |
-| model | 278 | 260 | 328 |  |
-| noise | 2 | 2 |  |  |
-| open_sensor | 136 | 157 | 156 |  |
-| period | 212 | 190 | 217 |  |
-| reset | 1 |  |  |  |
-| settling | 309 | 281 | 324 |  |
-| stability | 8 | 11 | 8 |  |
-| startup | 6 | 4 | 5 |  |
-| supply | 231 | 233 | 255 | 10 runs, 216 to 249 |
-| vco | 158 | 140 | 183 |  |
+| flow | 222 |  |  |  |
+| isupply | 200 |  |  |  |
+| ladder | 171 | 151 | 199 | 10 runs, 168 to 190 |
+| linearity | 189 | 196 | 221 |  |
+| linearity_wide | 327 |  |  |  |
+| logic | 20 |  |  |  |
+| model | 108 | 89 | 137 |  |
+| noise | 1 | 1 |  |  |
+| open_sensor | 80 | 83 | 79 |  |
+| period | 43 | 43 | 58 |  |
+| reset | 0 |  |  |  |
+| settling | 126 | 113 | 132 |  |
+| stability | 4 | 5 | 4 |  |
+| startup | 3 | 2 | 2 |  |
+| supply | 92 | 87 | 90 | 10 runs, 81 to 94 |
 
 Drawn cells, signoff/lapperiod_core.toml:
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| mux | 1 | 1 | 2 |  |
-| stability | 92 | 12 | 8 |  |
-| startup | 5 | 4 | 4 |  |
-| vco | 156 | 136 | 162 |  |
+| mux | 1 | 1 | 1 |  |
+| stability | 55 | 6 | 6 |  |
+| startup | 3 | 3 | 3 |  |
+| vco | 87 | 76 | 102 |  |
 
-The vco bench runs in both configurations on the same extracted lp_vco and lp_sc, so about 450 CPU seconds of each run are spent twice. Moving the oscillator's rows to the drawn cells' configuration alone, and cutting the cap_period bench's reference case into the across-sensor run as a column change, are the next ways to bring CI back towards 30 minutes.
-
-The waits and windows of the converter benches were cut to what each figure needs. A scratch deck that wrote every rising edge of out after en at 100 kOhm (extracted core, `signoff sim` at tt and slow_cold) showed the period within 0.02 % of its final value 11 us after en at tt and 14.5 us after en at slow_cold, so the first windows at 100 kOhm now open at 17 us. At 300 kOhm and slow_cold a window opened at 24 us still held a first period 0.1 % long, so the period and supply benches keep their 30 us start. Windows hold 8 periods where they held 12 to 20, and each is sized for periods 15 % long, or 30 % on the ladder, whose units follow the resistor corner. At slow_cold the shortened ladder read 0.1694 % (270 s), supply 0.0348 % (174 s), settling 26.8 us (214 s) and linearity 0.0501 % of reading (362 s), against 0.1694 %, 0.0336 %, 25.9 us and 0.0462 % with the old windows in the CI run of e600ab7. In every window of those runs, the mean of the first half of the periods and that of the second half differ by less than 0.02 %. The wide linearity bench kept long waits before its 2 and 3 MOhm windows (55 and 80 us). With 36 and 45 us, the 3 MOhm window still opened on a period 0.24 % short and linearity_wide read 0.518 % of reading at tt, and with the longer waits it read 0.069 % (`signoff sim` at tt, extracted core).
+The ladder's and the supply's twenty mismatch runs still take about a third of the CPU time. Their waits are set by the loop's settling after each tap step and after the start, so a further cut must come from a loop that settles in fewer cycles or from switching each tap a fixed number of out edges after the last, as lp_counter does, rather than at fixed times sized for the slowest corner.
 
 ## Corner crossings
 
@@ -256,6 +281,18 @@ The oscillator with lp_sc draws 12.3, 14.3 and 19.9 uA at slow_cold, tt and fast
 ### Bias drawn as four resistor units
 
 lp_bias's set resistor was one res_high_po of l 230 um, which would have made the cell some 240 um tall beside 65 um of device rows. It is now four units of l 56.58 um in series with a dummy at each end, sized so that the three extra heads keep the 52.1 kOhm of the single unit. The bias current moved by +0.03 % at tt on the schematic. On the extraction the start-up latch's node y carries 22.5 fF to vss against the 50 fF MIM that lifts it on a fast ramp. Start-up is clean on both ramps at every corner, 0.32 us at worst at slow_cold (startup bench in signoff/lapperiod_core.toml), but where that capacitance comes from was not traced.
+
+### Edge times rounded to six digits
+
+benches/windows.ctl wrote each counted edge with echo, which keeps six significant digits whatever numdgt says. Every edge was rounded to 0.1 ns from 10 us on and to 1 ns from 100 us on, so an 8-period mean at 100 kOhm could be off by 0.0024 %, enough to move cap_period_move (0.049 % against 0.1 %) by its whole tenth of margin from the choice of window alone. Most of every single-period deviation figure was this rounding (linearity_deviation at tt read 0.0145 % in the CI run of 2f30118 and 0.0014 % in that of a99ad6d, extracted cells). The decks now write whole microseconds and the picoseconds beyond them as two fields, which lapmeas.py adds up, and the settling decks do the same.
+
+### Second supply window opened before fast_hot recovered
+
+The supply bench's second window was first opened 9 us after the ramp to vdd_hi. At fast_hot the loop removes a period error more slowly after the ramp (about 2.8 times a period against 3.7 times at slow_cold), and the window opened on a residual of about 0.008 %, which moved the supply figure at fast_hot from 0.0113 % to 0.0170 %, more than a tenth of its margin (`signoff sim` at fast_hot, extracted cells, reltol 1e-4). The window now opens 12.5 us after the ramp, and fast_hot reads 0.0113 % again in the CI run of a99ad6d.
+
+### Linearity windows on unsettled periods
+
+Probes that wrote every edge of the linearity benches showed that the old 1 MOhm window and the 3 MOhm window of the wide bench still counted periods about 0.02 % short, and the rounded edge times biased the wide reading low as well. With every window opening on a settled loop, linearity at slow_cold reads 0.0817 % of reading in the CI run of a99ad6d against 0.0754 % in that of 2f30118, and the wide linearity at tt 0.0886 % against 0.0666 % (extracted cells). The earlier figures were optimistic by that much, and the new windows are the ones to trust.
 
 ## Open problems
 
