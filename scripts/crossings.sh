@@ -6,6 +6,8 @@ cd "$(dirname "$0")/.."
 config=runs/crossings.toml
 core_config=runs/crossings_core.toml
 corner_file=runs/crossing_corners.toml
+# benches whose rows the drawn cells' configuration holds
+core_benches="vco mux stability"
 work=build/crossings
 result=runs/crossings.md
 benches=${CROSSINGS_BENCHES:-"startup stability mux array_switch vco period ladder"}
@@ -30,13 +32,14 @@ fi
 # Other work can rebuild build/gds or edit cells/ and benches/ while the cases
 # run, so the sources are hashed before and after and any change is named in the table.
 fingerprint() {
-  md5sum cells/*.spice benches/*.sp benches/*.spice build/gds/*.gds signoff/lapperiod.toml 2>/dev/null
+  md5sum cells/*.spice benches/*.sp benches/*.spice build/gds/*.gds signoff/lapperiod.toml \
+    signoff/lapperiod_core.toml "$corner_file" 2>/dev/null
 }
 
-# Take the oscillator, the mux and the stability bench from the drawn cells' configuration, which holds their rows
+# Take a bench from the configuration that holds its rows
 config_of() {
-  case "$1" in
-    vco|mux|stability) echo "$core_config" ;;
+  case " $core_benches " in
+    *" $1 "*) echo "$core_config" ;;
     *) echo "$config" ;;
   esac
 }
@@ -100,7 +103,7 @@ elif [ ! -f "$work/sources.after" ]; then
 fi
 
 # Write the table and judge every row
-python3 - "$config" "$core_config" "$corner_file" "$work" "$result" "$benches" "$crossings" <<'EOF'
+python3 - "$config" "$core_config" "$corner_file" "$work" "$result" "$benches" "$crossings" "$core_benches" <<'EOF'
 import re
 import subprocess
 import sys
@@ -110,7 +113,7 @@ from pathlib import Path
 
 config, core_config, corner_file = sys.argv[1], sys.argv[2], sys.argv[3]
 work, result = Path(sys.argv[4]), Path(sys.argv[5])
-benches, crossings = sys.argv[6].split(), sys.argv[7].split()
+benches, crossings, core_benches = sys.argv[6].split(), sys.argv[7].split(), set(sys.argv[8].split())
 
 # Gather rows through the includes
 def load(path, rows, decks):
@@ -126,7 +129,6 @@ def load(path, rows, decks):
 rows, decks, core_rows = [], {}, []
 load(config, rows, decks)
 load(core_config, core_rows, decks)
-core_benches = {"vco", "mux", "stability"}
 
 # Pick the figures worth a line of their own
 main_figures = {
