@@ -6,7 +6,7 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 COUNTER_PORTS = clk_ref en test_en out count valid tap overflow st_done st_pass sel
 
-.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records plots clean
+.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings drift model-sweep model-records plots clean
 
 all: test
 
@@ -63,6 +63,9 @@ sweep: setup layout
 
 crossings: setup layout
 	@scripts/crossings.sh
+
+drift: setup layout
+	@scripts/drift.sh
 
 model-sweep: setup layout
 	@$(PYTHON) scripts/model_runs.py sweep
