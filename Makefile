@@ -6,7 +6,7 @@ CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIB_TT = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 COUNTER_PORTS = clk_ref en test_en out count valid tap overflow st_done st_pass sel
 
-.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records plots clean
+.PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings model-sweep model-records transfer-term block-currents plots clean
 
 all: test
 
@@ -69,6 +69,14 @@ model-sweep: setup layout
 
 model-records: setup layout
 	@$(PYTHON) scripts/model_runs.py records
+
+# transfer term and block currents on the extracted cells, tables in runs/
+transfer-term: setup layout
+	@scripts/probe_runs.sh transfer_term tt slow_cold fast_hot
+
+block-currents: setup layout
+	@$(PYTHON) scripts/block_currents.py --schematic-config lp_vco build/block_currents/schematic_vco.toml
+	@scripts/probe_runs.sh block_currents tt schematic_vco:build/block_currents/schematic_vco.toml:tt
 
 # datasheet plots from the last sign-off run
 plots: setup layout
