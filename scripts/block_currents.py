@@ -106,13 +106,45 @@ def split_deck(deck_text, blocks, supply=SUPPLY):
         raise ProbeError(f"no {TOP} instance in the deck")
     text = "\n".join(out)
 
-    # save the ammeters and average them over the counted periods
+    # save the ammeters and the transfer phase, and average over whole output periods
+    # An extra toggle leaves the counted output periods without a whole number of oscillator
+    # cycles, so the average runs over the even number of cycles that start within them. An odd
+    # count would hold one more rising than falling edge of out, whose charge is 0.5 % of lp_vco's.
     currents = " ".join(f"i({meter})" for meter, _, _ in meters)
-    text = probe_deck.replace_line(text, r"^\.save\s", f".save v(out) v(vdd) i(vdd) {currents}", "a .save line")
-    average = []
+    text = probe_deck.replace_line(text, r"^\.save\s", f".save v(out) v(vdd) v(xdut.pht) i(vdd) {currents}",
+                                   "a .save line")
+    average = [
+        "let cycle_first = -1",
+        "meas tran cycle_first when v(xdut.pht)=$&half rise=1 from=$&t_first",
+        "let cycle_last = cycle_first",
+        "let cycles = 0",
+        "let rise = 2",
+        "while cycle_first > 0",
+        "  let t_rise = -1",
+        "  meas tran t_rise when v(xdut.pht)=$&half rise=$&rise from=$&t_first",
+        "  if t_rise <= cycle_last or t_rise > t_last",
+        "    break",
+        "  end",
+        "  let cycle_before = cycle_last",
+        "  let cycle_last = t_rise",
+        "  let cycles = cycles + 1",
+        "  let rise = rise + 1",
+        "end",
+        "if cycles - 2 * floor(cycles / 2) > 0",
+        "  let cycle_last = cycle_before",
+        "  let cycles = cycles - 1",
+        "end",
+        'echo "cycles = $&cycles"',
+        "let oscillator_mhz = cycles / (cycle_last - cycle_first) / 1e6",
+        'echo "oscillator_mhz = $&oscillator_mhz"',
+        "let supply_avg = 0",
+        "meas tran supply_avg avg i(vdd) from=$&cycle_first to=$&cycle_last",
+        "let supply_cycles_ua = -supply_avg * 1e6",
+        'echo "supply_cycles_ua = $&supply_cycles_ua"',
+    ]
     for meter, _, _ in meters:
         average += [f"let {meter}_avg = {UNMEASURED}",
-                    f"meas tran {meter}_avg avg i({meter}) from=$&t_first to=$&t_last",
+                    f"meas tran {meter}_avg avg i({meter}) from=$&cycle_first to=$&cycle_last",
                     f"let {meter}_ua = {meter}_avg * 1e6",
                     f'echo "{meter}_ua = $&{meter}_ua"']
     text = probe_deck.replace_line(text, r'^\s*echo "period_us = ', "\n".join(
@@ -192,7 +224,9 @@ def write_table(runs, output, labels=("tt", "schematic_vco")):
         "runs/block_currents.toml block_currents --corner tt --samples 0 -j 1` with every analog cell "
         "extracted (capacitance only), and the same with lp_vco simulated from its schematic. The bench is the "
         "supply current bench's converter deck with each block of the top level and each other load on the "
-        "supply through a 0 V source of its own, averaged over four whole output periods from 14 us at tt.",
+        "supply through a 0 V source of its own. Each current is averaged over the even number of whole "
+        "oscillator cycles within the bench's four counted output periods from 14 us at tt, which is a whole "
+        "number of output periods unless out toggles wrongly.",
         "",
         "| Block | " + " | ".join(heads.get(label, label) + " (uA)" for label in columns) + " | Plan's budget (uA) |",
         "|---|" + "---|" * len(columns) + "---|",
@@ -205,10 +239,18 @@ def write_table(runs, output, labels=("tt", "schematic_vco")):
                      + f" | {budget_text} |")
     lines.append("| Sum of the rows | " + " | ".join(f"{found[label][0]['sum_ua']:.3f}" for label in columns)
                  + " | 44 (macro with its sensor) |")
-    lines.append("| Supply (as the isupply bench's converter figure) | "
+    lines.append("| Supply over the same cycles | "
                  + " | ".join(f"{found[label][0]['total_ua']:.3f}" for label in columns) + " |  |")
+    lines.append("| Supply over the counted output periods (the isupply bench's converter figure) | "
+                 + " | ".join(f"{found[label][0]['periods_ua']:.3f}" for label in columns) + " |  |")
+    lines.append("| Whole oscillator cycles averaged | "
+                 + " | ".join(f"{found[label][0]['cycles']:.0f}" for label in columns) + " |  |")
+    lines.append("| Oscillator frequency (MHz) | "
+                 + " | ".join(f"{found[label][0]['oscillator_mhz']:.4f}" for label in columns) + " |  |")
     lines.append("| Output period (us) | "
                  + " | ".join(f"{found[label][0]['period_us']:.5f}" for label in columns) + " |  |")
+    lines.append("| Largest single-period deviation (%) | "
+                 + " | ".join(f"{found[label][0]['period_dev_pct']:.4g}" for label in columns) + " |  |")
     lines.append("| CPU s | " + " | ".join(f"{found[label][1]:.0f}" if found[label][1] is not None else ""
                                             for label in columns) + " |  |")
     with open(output, "w") as handle:
@@ -237,21 +279,25 @@ def bench():
     window = lapmeas.windows(edges)
 
     # every ammeter and the supply must be measured
-    needed = ["converter_ua", "period_us"] + [f"{meter}_ua" for meter, _, _ in meters]
+    needed = ["converter_ua", "period_us", "cycles", "oscillator_mhz", "supply_cycles_ua"] + [f"{meter}_ua" for meter, _, _ in meters]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ProbeError(f"not printed: {', '.join(missing)}")
+    if figures["cycles"] < 4 or figures["cycles"] % 2:
+        raise ProbeError(f"{figures['cycles']:.0f} whole oscillator cycles in the window, not an even four or more")
     unmeasured = [meter for meter, _, _ in meters if abs(figures[f"{meter}_ua"]) >= UNMEASURED * 1e5]
     if unmeasured:
         raise ProbeError(f"not measured: {', '.join(unmeasured)}")
     cells = {instance: cell for instance, cell, _ in blocks}
     rows = [{"name": cells.get(instance, instance), "instance": instance, "where": kind,
              "current_ua": figures[f"{meter}_ua"]} for meter, instance, kind in meters]
-    total = figures["converter_ua"]
+    total = figures["supply_cycles_ua"]
     summed = sum(row["current_ua"] for row in rows)
     if abs(summed - total) > 0.01 * abs(total):
         raise ProbeError(f"the loads add up to {summed:.4g} uA against {total:.4g} uA from the supply")
     result = {"corner": env["corner"], "rows": rows, "total_ua": total, "sum_ua": summed,
+              "periods_ua": figures["converter_ua"], "cycles": figures["cycles"],
+              "oscillator_mhz": figures["oscillator_mhz"],
               "period_us": figures["period_us"], "period_dev_pct": window["period_dev_pct"]}
     with open(os.path.join(env["dir"], "block_currents.json"), "w") as handle:
         json.dump(result, handle, indent=1)
@@ -260,6 +306,9 @@ def bench():
         print(f"{row['name']}_ua = {row['current_ua']:.6g}")
     print(f"sum_ua = {summed:.6g}")
     print(f"supply_ua = {total:.6g}")
+    print(f"supply_periods_ua = {figures['converter_ua']:.6g}")
+    print(f"cycles = {figures['cycles']:.0f}")
+    print(f"oscillator_mhz = {figures['oscillator_mhz']:.6g}")
     print(f"period_us = {figures['period_us']:.6g}")
     print(f"period_dev_pct = {window['period_dev_pct']:.6g}")
     return 0

@@ -223,7 +223,8 @@ def test_deck_meters_every_load():
     assert ".include lapperiod_blocks.spice" in text
     assert "xsel0 tie_lo 0 0 vdd_xsel0 vdd_xsel0 sel0" in text
     assert "xdut vdd 0 sens en out vdd_bias_xdut vdd_vco_xdut lapperiod_blocks" in text
-    assert "meas tran vi_vco_avg avg i(vi_vco)" in text
+    assert "meas tran vi_vco_avg avg i(vi_vco) from=$&cycle_first to=$&cycle_last" in text
+    assert "v(xdut.pht)" in text.split(".save")[1].splitlines()[0]
     with pytest.raises(ProbeError):
         block_currents.split_deck(DECK.replace("vdd vdd 0 {vdd}\n", ""), blocks)
     with pytest.raises(ProbeError):
