@@ -45,7 +45,7 @@ def split_top(text, name=TOP, supply=SUPPLY):
             out.append(line)
             continue
         if fields[0][0] not in "xX":
-            if supply in fields[1:3]:
+            if supply in fields[1:]:
                 raise ProbeError(f"{name}: {fields[0]} touches {supply} outside a block")
             out.append(line)
             continue
@@ -66,12 +66,13 @@ def split_deck(deck_text, blocks, supply=SUPPLY):
     """the supply current deck with the converter split into blocks and every other load
     on the supply through an ammeter of its own"""
     out, meters = [], []
-    source_seen = False
+    source_seen = included = False
     for line in deck_text.split("\n"):
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".")) or fields[0].startswith("+"):
             if re.match(r"\.include\s+\S*/cells/lapperiod\.spice\s*$", line):
                 line = f".include {SPLIT}.spice"
+                included = True
             out.append(line)
             continue
         kind = fields[0][0].lower()
@@ -97,11 +98,13 @@ def split_deck(deck_text, blocks, supply=SUPPLY):
                 meters.append((meter, fields[0], "deck"))
                 out.append(" ".join(node if field == supply else field for field in fields))
                 continue
-        elif supply in fields[1:3]:
+        elif supply in fields[1:]:
             raise ProbeError(f"the deck's {fields[0]} touches {supply} outside an instance")
         out.append(line)
     if not source_seen:
         raise ProbeError(f"no source from {supply} to 0 in the deck")
+    if not included:
+        raise ProbeError("the deck does not include cells/lapperiod.spice")
     if not any(kind == "block" for _, _, kind in meters):
         raise ProbeError(f"no {TOP} instance in the deck")
     text = "\n".join(out)
@@ -253,6 +256,13 @@ def write_table(runs, output, labels=("tt", "schematic_vco")):
                  + " | ".join(f"{found[label][0]['period_dev_pct']:.4g}" for label in columns) + " |  |")
     lines.append("| CPU s | " + " | ".join(f"{found[label][1]:.0f}" if found[label][1] is not None else ""
                                             for label in columns) + " |  |")
+    for label in columns:
+        data = found[label][0]
+        if data["period_dev_pct"] > 1:
+            lines += ["", f"With {heads.get(label, label)}, out toggles wrongly "
+                      f"(largest single-period deviation {data['period_dev_pct']:.3g} %) and the oscillator runs at "
+                      f"{data['oscillator_mhz']:.3f} MHz against {found['tt'][0]['oscillator_mhz']:.3f} MHz, so that "
+                      "column is not a working converter and its oscillator's current is taken at another frequency."]
     with open(output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"block_currents: wrote {output}")

@@ -229,6 +229,8 @@ def test_deck_meters_every_load():
         block_currents.split_deck(DECK.replace("vdd vdd 0 {vdd}\n", ""), blocks)
     with pytest.raises(ProbeError):
         block_currents.split_deck(DECK.replace("xdut vdd 0 sens en out lapperiod\n", ""), blocks)
+    with pytest.raises(ProbeError):
+        block_currents.split_deck(DECK.replace("cells/lapperiod.spice", "cells/other.spice"), blocks)
 
 
 def test_select_drivers_share_a_row():
