@@ -288,7 +288,7 @@ def bench():
     figures = probe_deck.run_deck(env, "block_currents", deck, [env["header"], env["netlist"]])
     window = lapmeas.windows(edges)
 
-    # every ammeter and the supply must be measured
+    # check that every ammeter and the supply were measured
     needed = ["converter_ua", "period_us", "cycles", "oscillator_mhz", "supply_cycles_ua"] + [f"{meter}_ua" for meter, _, _ in meters]
     missing = [name for name in needed if name not in figures]
     if missing:

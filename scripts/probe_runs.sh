@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # Probe bench runs
-# usage: scripts/probe_runs.sh BENCH RUN...
-# A RUN is a corner of runs/BENCH.toml, or LABEL:CONFIG:CORNER for another configuration.
-# Runs them two at a time, each in build/BENCH/LABEL, and writes runs/BENCH.md.
 set -uo pipefail
 
 cd "$(dirname "$0")/.."
+if [ $# -lt 2 ]; then
+  echo "usage: scripts/probe_runs.sh BENCH RUN..., each RUN a corner of runs/BENCH.toml or LABEL:CONFIG:CORNER" >&2
+  exit 2
+fi
 bench=$1
 shift
 config=runs/$bench.toml

@@ -139,7 +139,7 @@ def column_figures(data, start, end, half):
     if len(transfer_ends) < 2 or len(ground_ends) < 2:
         raise ProbeError(f"phases not found from {start:.6g} s")
 
-    # mean vcm and sum over whole cycles
+    # average vcm and sum over whole cycles
     first, last = transfer_starts[0], transfer_starts[-1]
     vcm = mean_over(times, data["vcm"], first, last)
     total = mean_over(times, data["sum"], first, last)
@@ -148,7 +148,7 @@ def column_figures(data, start, end, half):
         falls = crossings(times, data["pht"], half, False, rise, end)
         widths.append(falls[0] - rise)
 
-    # recovery of the plate into the transfer phase, where every cycle reaches the delay
+    # sample the plate's recovery into the transfer phase, where every cycle lasts that long
     recovery = {}
     for delay in RECOVERY_DELAYS:
         if delay < min(widths):
@@ -226,13 +226,13 @@ def analyse(columns, periods, vdd):
     reference = sum(columns[key]["vcm"] for key in keys) / len(keys)
     low = keys[0]
 
-    # the bench's own deviation of the lowest column
+    # measure the bench's own deviation of the lowest column
     measured, _ = line_deviation(keys, [periods[key] for key in keys], periods[low])
     result = {"offset_ohm": offset, "linearity_pct": fit[2], "measured_pct": measured * 100,
               "measured_row_pct": fit_deviation(keys, [periods[key] for key in keys]),
               "vcm_reference": reference, "terms": {}}
 
-    # the series path is the intercept less the terms' own shares of it
+    # take the series path as the intercept less the terms' own shares of it
     errors = {key: term_errors(columns[key], vdd, reference) for key in keys}
     exact = {key: exact_error(columns[key], vdd, reference) for key in keys}
     series = offset
@@ -241,7 +241,7 @@ def analyse(columns, periods, vdd):
         series = offset - line_fit(keys, ohms)[0]
     result["series_ohm"] = series
 
-    # each term as an equivalent resistance, and the share off the line
+    # turn each term into an equivalent resistance and its share off the line
     for name, _ in TERMS + (("all", ""),):
         shares = exact if name == "all" else {key: errors[key][name] for key in keys}
         ohms = [shares[key] * (key + series) for key in keys]
@@ -252,7 +252,7 @@ def analyse(columns, periods, vdd):
     result["unexplained_pct"] = result["measured_pct"] - result["terms"]["all"]["deviation_pct"]
     result["unexplained_row_pct"] = result["measured_row_pct"] - result["terms"]["all"]["row_pct"]
 
-    # the end-of-transfer error split into the part that follows the sensor current, the part
+    # split the end-of-transfer error into the part that follows the sensor current, the part
     # that stays constant (gain only), and the rest, which bends the line
     term = result["terms"]["transfer_end"]
     intercept, slope = line_fit(keys, [term["ohm"][key] for key in keys])
@@ -390,7 +390,7 @@ def bench():
             os.remove(os.path.join(env["dir"], stale))
     probe_deck.run_deck(env, "transfer_term", text, [env["header"], env["netlist"]])
 
-    # columns over the linearity bench's own counted periods
+    # read the columns over the linearity bench's own counted periods
     print("transfer_term: reading the probes", flush=True)
     windows = lapmeas.read_windows(os.path.join(env["dir"], "edges.dat"))
     data = read_probes(os.path.join(env["dir"], "probes.dat"))
