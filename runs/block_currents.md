@@ -1,6 +1,6 @@
 # Block currents at 100 kOhm
 
-Commit 677f15f, `make block-currents`, which runs `signoff sim runs/block_currents.toml block_currents --corner tt --samples 0 -j 1` with every analog cell extracted (capacitance only), and the same with lp_vco simulated from its schematic. The bench is the supply current bench's converter deck with each block of the top level and each other load on the supply through a 0 V source of its own. Each current is averaged over the even number of whole oscillator cycles within the bench's four counted output periods from 14 us at tt, which is a whole number of output periods unless out toggles wrongly.
+Commit fdeac02, `make block-currents`, which runs `signoff sim runs/block_currents.toml block_currents --corner tt --samples 0 -j 1` with every analog cell extracted (capacitance only), and the same with lp_vco simulated from its schematic. The bench is the supply current bench's converter deck with each block of the top level and each other load on the supply through a 0 V source of its own. Each current is averaged over the even number of whole oscillator cycles within the bench's four counted output periods from 14 us at tt, which is a whole number of output periods unless out toggles wrongly.
 
 | Block | Extracted cells (uA) | lp_vco from its schematic (uA) | Plan's budget (uA) |
 |---|---|---|---|
@@ -20,6 +20,6 @@ Commit 677f15f, `make block-currents`, which runs `signoff sim runs/block_curren
 | Oscillator frequency (MHz) | 3.8587 | 4.2166 |  |
 | Output period (us) | 0.51830 | 0.35564 |  |
 | Largest single-period deviation (%) | 0.004341 | 33.37 |  |
-| CPU s | 48 | 50 |  |
+| CPU s | 54 | 53 |  |
 
 With lp_vco from its schematic, out toggles wrongly (largest single-period deviation 33.4 %) and the oscillator runs at 4.217 MHz against 3.859 MHz, so that column is not a working converter and its oscillator's current is taken at another frequency.

@@ -1,6 +1,6 @@
 # Transfer term at 100 kOhm
 
-Commit 9ef2a9e with uncommitted changes, all seven analog cells extracted (capacitance only), `make transfer-term`, which runs `signoff sim runs/transfer_term.toml transfer_term --corner CORNER --samples 0 -j 1` on the linearity bench's columns and windows.
+Commit fdeac02, all seven analog cells extracted (capacitance only), `make transfer-term`, which runs `signoff sim runs/transfer_term.toml transfer_term --corner CORNER --samples 0 -j 1` on the linearity bench's columns and windows.
 
 Each term is turned into the period error it predicts through T_osc = Csw (vcm + epsilon - g) (R + R0) / (VDD - vcm - delta), with epsilon the top plate of Csw against vcm in the gap after each transfer phase, g the top plate in the gap after each ground phase, and delta the mean of sum against vcm over whole cycles, all over the counted periods. A term's error times R + R0 is its share of R0 in ohm. The bench column is the same figure from the counted periods themselves.
 
@@ -10,9 +10,9 @@ From the line through the other columns, and in brackets as the linearity row se
 
 | Corner | Bench (periods) | All terms | End of transfer | End of ground | Mean of sum | vcm | Unexplained | Linearity row | CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | +0.1314 (+0.0657) | +0.1376 (+0.0685) | +0.1434 (+0.0713) | +0.0005 (+0.0002) | -0.0055 (-0.0028) | -0.0001 (-0.0001) | -0.0062 (-0.0028) | 0.0657 | 173 |
-| slow_cold | +0.1635 (+0.0817) | +0.1693 (+0.0844) | +0.1943 (+0.0966) | -0.0000 (-0.0000) | -0.0238 (-0.0120) | -0.0000 (-0.0000) | -0.0058 (-0.0026) | 0.0817 | 162 |
-| fast_hot | +0.1539 (+0.0769) | +0.1471 (+0.0731) | +0.1459 (+0.0725) | +0.0009 (+0.0004) | +0.0014 (+0.0007) | -0.0006 (-0.0003) | +0.0068 (+0.0038) | 0.0769 | 195 |
+| tt | +0.1314 (+0.0657) | +0.1376 (+0.0685) | +0.1434 (+0.0713) | +0.0005 (+0.0002) | -0.0055 (-0.0028) | -0.0001 (-0.0001) | -0.0062 (-0.0028) | 0.0657 | 165 |
+| slow_cold | +0.1635 (+0.0817) | +0.1693 (+0.0844) | +0.1943 (+0.0966) | -0.0000 (-0.0000) | -0.0238 (-0.0120) | -0.0000 (-0.0000) | -0.0058 (-0.0026) | 0.0817 | 156 |
+| fast_hot | +0.1539 (+0.0769) | +0.1471 (+0.0731) | +0.1459 (+0.0725) | +0.0009 (+0.0004) | +0.0014 (+0.0007) | -0.0006 (-0.0003) | +0.0068 (+0.0038) | 0.0769 | 180 |
 
 Figures in % of reading, positive for a longer period at 100 kOhm.
 
