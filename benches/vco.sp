@@ -1,14 +1,20 @@
 lp_vco oscillator with its lp_sc load
 
+* Integrator capacitor, which sets the step of vctl for each packet
+.param ci = 40p
 .csparam vsupply = {vdd}
+.csparam cint = {ci}
+
+* Phases only, for the mismatch rows: skip the floor, the slopes and the low targets
+.param phases_only = 0
+.csparam phases = {phases_only}
 
 * Tight tolerance and gear integration, as in the converter benches, keep the edge timing of the starved delays repeatable.
 .option reltol=1e-4 method=gear
 
-* Supply and bias
+* Supplies, the bias on its own so that idd holds the oscillator alone
 vsup vdd 0 {vdd}
 vbias vbias 0 {vdd}
-iib vbias ib pwl(0 0 50n 0 150n 1u)
 
 * Control voltage behind the integrator output resistance
 vctlsrc vctl_src 0 0.25
@@ -18,6 +24,12 @@ rctl vctl_src vctl 1k
 ven en_src 0 pwl(0 0 50n 0 52n {vdd})
 ren en_src en 500
 
+* Bias as in the converter, enabled with the oscillator
+xbias vbias 0 en ib_int ib_vco lp_bias
+vmvco ib_vco ib 0
+* integrator's input diode as the other output's load
+xlint ib_int ib_int 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * Oscillator and switched capacitor
 xvco vdd 0 en vctl ib phg phg_b pht pht_b out lp_vco
 xsc vdd 0 sum phg phg_b pht pht_b lp_sc
@@ -25,7 +37,7 @@ xsc vdd 0 sum phg phg_b pht pht_b lp_sc
 * Summing node held at vcm, integrator output resistance and Ci as stand-in
 vsum sum_src 0 {2*vdd/3}
 rsum sum_src sum 1k
-csum sum 0 40p
+csum sum 0 {ci}
 
 * Loads and estimated wiring
 cout out 0 0.2p
@@ -36,7 +48,7 @@ cwphtb pht_b 0 10f
 
 .control
 set num_threads=1
-save v(phg) v(phg_b) v(pht) v(pht_b) v(out) v(xsc.top) v(sum) v(xvco.ramp) i(vsup)
+save v(phg) v(phg_b) v(pht) v(pht_b) v(out) v(xsc.top) v(sum) v(xvco.ramp) i(vsup) i(vmvco)
 
 * Results, created in the constant plot so that every run can update them
 let vh = vsupply/2
@@ -69,6 +81,7 @@ let kvco = vector(4)
 let settle = -1
 let ttransfer = -1
 let idd = -1
+let ibias = -1
 let duty = -1
 let swing = -1
 let tground = -1
@@ -77,9 +90,11 @@ let gap_open_ns = -1
 let gap_close_ns = -1
 let freq = 0
 let edges = 0
+* lp_bias overshoots at en and settles within some 0.6 us, so frequencies are timed from the pulses after this
+let tsettle = 0.8e-6
 let stage = 0
 let vrun = 0.25
-let tstop = 1.5e-6
+let tstop = tsettle + 1.2e-6
 let tstep = 0.5e-9
 let delta = 0.01
 
@@ -100,7 +115,7 @@ while run < 40
   * Choose the point
   if stage = 0
     let vrun = 0.25
-    let tstop = 1.5e-6
+    let tstop = tsettle + 1.2e-6
     let tstep = 0.5e-9
   end
   * Take fmin as 0 when fewer than two pulses fall in 40 us, which bounds it below 25 kHz
@@ -108,9 +123,13 @@ while run < 40
     let vrun = vsupply - 0.25
     let tstop = 40e-6
     let tstep = 20e-9
+    if phases = 1
+      let tstop = 2e-9
+      let tstep = 1e-9
+    end
   end
   if stage = 2
-    let tstop = 0.3e-6 + cycles[target]/targets[target]
+    let tstop = tsettle + cycles[target]/targets[target]
     let tstep = 1/(500*targets[target])
   end
   if stage = 3
@@ -124,20 +143,26 @@ while run < 40
   alter vctlsrc dc = vrun
   tran $&tstep $&tstop
 
-  * Count ground pulses after en rises
+  * Count ground pulses after en rises, and time the frequency on those after the bias has settled
   let high = v(phg) gt vh
   let n = length(high)
   let rises = high[1,n-1] gt high[0,n-2]
   let edges = floor(mean(rises)*length(rises) + 0.5)
+  let tcount = tsettle
+  if stage = 1
+    let tcount = 0
+  end
+  let late = time[1,n-1] gt tcount
+  let late_edges = floor(mean(rises*late)*length(rises) + 0.5)
   let freq = 0
-  if edges >= 3
-    meas tran t_first when v(phg)=$&vh rise=2
-    meas tran t_last when v(phg)=$&vh rise=$&edges
-    let freq = (edges - 2)/(t_last - t_first)
+  if late_edges >= 3
+    meas tran t_first when v(phg)=$&vh rise=2 td=$&tcount
+    meas tran t_last when v(phg)=$&vh rise=$&late_edges td=$&tcount
+    let freq = (late_edges - 2)/(t_last - t_first)
   else
-    if edges = 2
-      meas tran t_first when v(phg)=$&vh rise=1
-      meas tran t_last when v(phg)=$&vh rise=2
+    if late_edges = 2
+      meas tran t_first when v(phg)=$&vh rise=1 td=$&tcount
+      meas tran t_last when v(phg)=$&vh rise=2 td=$&tcount
       let freq = 1/(t_last - t_first)
     end
   end
@@ -215,6 +240,7 @@ while run < 40
   if stage = 2
     if target = 1
       let idd = -1
+      let ibias = -1
       let duty = -1
       let swing = -1
       let tground = -1
@@ -224,18 +250,20 @@ while run < 40
       let out_high = v(out) gt vh
       let n = length(out_high)
       let out_rises = out_high[1,n-1] gt out_high[0,n-2]
-      let out_edges = floor(mean(out_rises)*length(out_rises) + 0.5)
+      let out_edges = floor(mean(out_rises*late)*length(out_rises) + 0.5)
       if out_edges >= 3
-        meas tran t_out_first when v(out)=$&vh rise=2
-        meas tran t_out_last when v(out)=$&vh rise=$&out_edges
+        meas tran t_out_first when v(out)=$&vh rise=2 td=$&tsettle
+        meas tran t_out_last when v(out)=$&vh rise=$&out_edges td=$&tsettle
         meas tran t_out_fall when v(out)=$&vh fall=1 td=$&t_out_first
         meas tran i_supply avg i(vsup) from=$&t_out_first to=$&t_out_last
+        meas tran i_bias avg i(vmvco) from=$&t_out_first to=$&t_out_last
         let t_out = (t_out_last - t_out_first)/(out_edges - 2)
         let t_high_mid = (t_out_first + t_out_fall)/2
         let t_low_mid = (t_out_fall + t_out_first + t_out)/2
         meas tran v_out_high find v(out) at=$&t_high_mid
         meas tran v_out_low find v(out) at=$&t_low_mid
         let idd = -i_supply*1e6
+        let ibias = i_bias*1e6
         let duty = (t_out_fall - t_out_first)/t_out*100
         let swing = (v_out_high - v_out_low)/vsupply*100
       end
@@ -323,6 +351,10 @@ while run < 40
         let vrun = vlo + glo/slope_guess[1]
       else
         let stage = 3
+        if phases = 1
+          destroy $curplot
+          break
+        end
       end
     else
       if freq > targets[target]
@@ -404,14 +436,15 @@ while run < 40
   end
 end
 
-* Report
+* Report, with a packet of 1.5 pC at 1.8 V
+let packet = 1.5e-12*vsupply/1.8
 let fmax_mhz = fmax/1e6
 let fmin_khz = fmin/1e3
 let kvco_4mhz = kvco[1]
 let kvco_400khz = kvco[2]
-let alpha_1meg = 0.0375*vsupply/1.8*kvco[2]
+let alpha_1meg = packet/cint*kvco[2]
 let kvco_133khz = kvco[3]
-let alpha_3meg = 0.0375*vsupply/1.8*kvco[3]
+let alpha_3meg = packet/cint*kvco[3]
 let vctl_133khz = vtarget[3]
 let f_133khz_khz = ftarget[3]/1e3
 let vctl_6m5 = vtarget[0]
@@ -421,12 +454,14 @@ let f_6m5_mhz = ftarget[0]/1e6
 let f_4mhz_mhz = ftarget[1]/1e6
 let f_400khz_khz = ftarget[2]/1e3
 echo "fmax_mhz = $&fmax_mhz"
-echo "fmin_khz = $&fmin_khz"
-echo "kvco_4mhz = $&kvco_4mhz"
-echo "kvco_400khz = $&kvco_400khz"
-echo "alpha_1meg = $&alpha_1meg"
-echo "kvco_133khz = $&kvco_133khz"
-echo "alpha_3meg = $&alpha_3meg"
+if phases = 0
+  echo "fmin_khz = $&fmin_khz"
+  echo "kvco_4mhz = $&kvco_4mhz"
+  echo "kvco_400khz = $&kvco_400khz"
+  echo "alpha_1meg = $&alpha_1meg"
+  echo "kvco_133khz = $&kvco_133khz"
+  echo "alpha_3meg = $&alpha_3meg"
+end
 echo "tground_ns = $&tground"
 echo "gap_ns = $&gap"
 echo "gap_open_ns = $&gap_open_ns"
@@ -434,17 +469,20 @@ echo "gap_close_ns = $&gap_close_ns"
 echo "duty_pct = $&duty"
 echo "swing_pct = $&swing"
 echo "idd_ua = $&idd"
+echo "ib_ua = $&ibias"
 echo "settle_mv = $&settle"
 echo "ttransfer_ns = $&ttransfer"
 echo "reset_ok = $&reset_ok"
 echo "vctl_6m5 = $&vctl_6m5"
 echo "vctl_4mhz = $&vctl_4mhz"
-echo "vctl_400khz = $&vctl_400khz"
 echo "f_6m5_mhz = $&f_6m5_mhz"
 echo "f_4mhz_mhz = $&f_4mhz_mhz"
-echo "f_400khz_khz = $&f_400khz_khz"
-echo "vctl_133khz = $&vctl_133khz"
-echo "f_133khz_khz = $&f_133khz_khz"
+if phases = 0
+  echo "vctl_400khz = $&vctl_400khz"
+  echo "f_400khz_khz = $&f_400khz_khz"
+  echo "vctl_133khz = $&vctl_133khz"
+  echo "f_133khz_khz = $&f_133khz_khz"
+end
 echo "runs = $&run"
 .endc
 

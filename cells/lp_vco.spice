@@ -10,9 +10,10 @@ xmenn en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 * Bias diode
 * 1 uA at about 0.2 V of overdrive, long for mirror accuracy
 xmbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Hold the mirror gates with about 0.5 pF, because the starved stages kick the bias line as they switch and would move each other's delays.
-* The wider mirrors for the extracted loads dipped ib by some 60 mV at each one-shot with the first 0.15 pF.
-xmbcap vss ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=4 ad=1.015 as=2.03 pd=0.58 ps=15.16
+* Hold the mirror gates with about 1.4 pF, because the starved stages kick the bias line as they switch and would move each other's delays.
+* The wider mirrors for the extracted loads dipped ib by some 60 mV at each one-shot with the first 0.15 pF, and by 70 mV
+* with 0.5 pF once the delays were compensated. The line recovers in some 30 ns at slow_cold, so the kicks of one stage reach the next.
+xmbcap vss ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=2.9 as=5.8 pd=0.58 ps=41.16
 
 * V-to-I
 * power-down switch, 10 mV drop at the top current
@@ -46,12 +47,13 @@ xmsetn set trig vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * Reset latch, q = NOR(en_b, clear, qb) so that it starts cleared
 * minimum NOR gates, en_b at the supply end so that clear and set sit alike in the drawn pair
+* The pull-downs of q are 0.84 um and that of clear 2 um, so that clear ends the ground phase sooner at slow_cold.
 xmq1 q1 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmq2 q2 clear q1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmq3 q qb q2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmq4 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq5 q en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmq6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmq4 q clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq5 q en_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmq6 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * qb = NOR(set, q)
 xmqb1 qb1 set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmqb2 qb q qb1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -59,9 +61,9 @@ xmqb3 qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmqb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Ground request, low while q is set or en is low
-* NOR gate, 1.68 um series PMOS, because its rise ends the ground phase
-xmgr1 gr1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xmgr2 ground_b en_b gr1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* NOR gate, 3.36 um series PMOS, because its rise ends the ground phase
+xmgr1 gr1 q vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+xmgr2 ground_b en_b gr1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 xmgr3 ground_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmgr4 ground_b en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * minimum inverter
@@ -69,14 +71,15 @@ xmgrp ground ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xmgrn ground ground_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Non-overlap gates, xfer = NOR(ground, gph_late) and gph = NOR(ground_b, xfer_late)
-* 4 um series PMOS, because each rise closes a gap through some 35 fF of extracted wiring
-xmx1 x1 ground vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmx2 xfer gph_late x1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 um series PMOS, because each rise closes a gap through some 80 fF of extracted wiring
+xmx1 x1 ground vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmx2 xfer gph_late x1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmx3 xfer ground vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmx4 xfer gph_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmg1 g1 ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmg2 gph xfer_late g1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmg3 gph ground_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmg1 g1 ground_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmg2 gph xfer_late g1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 1.68 um, because the fall of gph on ground_b ends the ground phase
+xmg3 gph ground_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmg4 gph xfer_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * Gap delay after xfer falls
@@ -87,17 +90,21 @@ xmxd1n xd1 xfer vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * The mirror sits on the output side of its switch to keep charge sharing with the switch node out of the delay.
 * The switch node is routed to the mirror row, and with the switch above the mirror it took 40 % of xd2 at once.
 xmxd2p xd2 xd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.5 um switch, so that it adds little to the gap at slow_cold
-xmxd2n xd2s xd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 6 um switch, because a narrower one limits the mirror's current at slow_cold and sets the gap by its own gate drive
+xmxd2n xd2s xd1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * About 25 fF of extracted wiring sits on xd2, and the mirror runs near threshold, where L 2 gave a third of its ratio.
 * L 0.5 gives more current for its gate charge on ib, because the gap needs only its 2 ns floor, not an exact ratio.
-* W 16 sets about 2.5 ns at fast_hot; at slow_cold the gate delays of the chain dominate the gap.
-xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=1.16 ps=9.74
+* W 64 with the PMOS load below sets about 2.5 ns at fast_hot and keeps the starved part short at slow_cold.
+xmxd2b xd2 ib xd2s vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=9.28 as=11.6 pd=2.32 ps=15.9
 * clears the delay while en is low, when the bias is off
 xmxd2e xd2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The first inverter's 3 um PMOS trips early on the slow falling edge of the starved node, then a 2x inverter.
-xmxd3p xd3 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxd3n xd3 xd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The bias falls from fast_hot to slow_cold by 1.9 times, so the starved node is made to swing further at fast_hot.
+* A PMOS gate to vdd loads xd2 only below vdd - Vtp, and the next inverter trips low, near Vtn, so both the charge
+* and the swing grow with the supply and shrink with the thresholds.
+xcxd vdd xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=2.175 as=4.35 pd=0.58 ps=16.16
+* 4 um NMOS against a 2x PMOS trips near Vtn, then a 2x inverter.
+xmxd3p xd3 xd2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmxd3n xd3 xd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmxd4p xfer_late xd3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmxd4n xfer_late xd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -107,28 +114,38 @@ xmgd1p gd1 gph vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 xmgd1n gd1 gph vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * starved like the other gap delay, with the same switch
 xmgd2p gd2 gd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmgd2n gd2s gd1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmgd2n gd2s gd1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * sized and drawn like the other gap mirror
-xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* skewed and 2x inverters as in the other gap delay
-xmgd3p gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmgd3n gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmgd2b gd2 ib gd2s vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=9.28 as=11.6 pd=2.32 ps=15.9
+* PMOS load, low-trip and 2x inverters as in the other gap delay, the load smaller because this gap had 0.2 ns more
+xcgd vdd gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=1.305 as=2.61 pd=0.58 ps=10.16
+xmgd3p gd3 gd2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmgd3n gd3 gd2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgd4p gph_late gd3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xmgd4n gph_late gd3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * One-shot, clear rises a fixed time after gph
 * starved pull-down discharges the pulse capacitor
 xmos1p osn gph vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmos1n oss gph vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* L 2 like the diode, so the ground phase follows the bias current; W 9 for about 11 ns at fast_hot with the extracted wiring on osn
-xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=1.305 as=2.61 pd=0.58 ps=10.16
+* 6 um switch, because the minimum one degenerated the mirror by tens of mV at slow_cold
+xmos1n oss gph vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Share the pulse current between a bias mirror, whose current falls at the cold and high-resistance corners,
+* and a long NMOS on the supply, whose current rises at the cold and high-supply corners. The mirror alone left
+* 8.9 ns of ground phase at ff, 1.62 V and 85 C, and a pulse fed mostly from the supply 7.7 ns at ff, 1.98 V and -20 C.
+* L 1 for half the gate charge on ib that L 2 would take, W 24 for the mirror's share
+xmos1b osn ib oss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=3.48 as=5.22 pd=1.16 ps=13.74
+* minimum width, L 5 for its share of the pulse current
+xmos1v osn vdd oss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * holds the pulse node low while en is low, when the bias is off
 xmos1e osn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* Use a gate capacitor for the pulse, because it stays in inversion over the swing and misses the 11 % MIM corners that would widen the pulse range.
-xcos vss osn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.75 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 3 um PMOS trips early on the slow falling edge of osn, which takes some 2 ns off the ground phase at slow_cold
-xmos2p clear osn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmos2n clear osn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Load the pulse with an lvt PMOS gate to vdd, which takes charge only once osn is below vdd - Vtp, and let clear
+* trip low, near Vtn. The charge then grows as the thresholds fall, which offsets most of the current's rise at the
+* fast corners. A regular PMOS inverts too late at 1.62 V and left the ground phase 28 % shorter at ff and 85 C than
+* at slow_cold. A gate capacitor also misses the 11 % MIM corners that would widen the pulse range.
+xcos vdd osn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=2 ad=4.93 as=7.395 pd=1.16 ps=19.9
+* 4 um NMOS against 1.68 um trips low, near Vtn
+xmos2p clear osn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xmos2n clear osn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Ramp reset driver
 * minimum inverters

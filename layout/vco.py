@@ -12,21 +12,21 @@ ROWS = [
     ("n", [("xmenn",), ("xms1", "xms2"), ("xms3",), ("xmrst",), ("xmsetn",)]),
     ("p", [("xmenp",), ("xmpd",), ("xmvi",), ("xms4", "xms5"), ("xms6",), ("xmsetp",)]),
     # reset latch as a mirrored pair, then the ground request and the non-overlap gates
-    ("n", [("xmq5", "xmq4", "xmq6", "vss"), ("xmqb4", "xmqb3", "qb"),
+    ("n", [("xmq5", "xmq6", "vss"), ("xmq4",), ("xmqb4", "xmqb3", "qb"),
            ("xmgr3", "xmgr4", "vss"), ("xmgrn",),
-           ("xmx3", "xmx4", "vss"), ("xmg4", "xmg3", "vss")]),
+           ("xmx3", "xmx4", "vss"), ("xmg4",), ("xmg3",)]),
     ("p", [("xmq1", "xmq2", "xmq3"), ("xmqb2", "xmqb1"),
            ("xmgr1", "xmgr2"), ("xmgrp",),
            ("xmx1", "xmx2"), ("xmg2", "xmg1")]),
     # gap delays and one-shot around the mirrors that starve them
     ("n", [("xmxd1n",), ("xmxd2n",), ("xmxd2e",), ("xmxd3n",), ("xmxd4n",),
            ("xmgd1n",), ("xmgd2n",), ("xmgd3n",), ("xmgd4n",),
-           ("xmos1e", "xmos1n", "osn"), ("xmos2n",), ("xcos",)]),
+           ("xmos1e",), ("xmos1n",), ("xmos1v",), ("xmos2n",)]),
     # starved-delay and one-shot mirrors beside the bias diode, fingers parallel to it
-    ("n", [("xmos1b*2", "oss"), ("xmxd2b*4", "xd2s"), ("xmbias",), ("xmgd2b*4", "gd2s"), ("xmbcap*2", "vss")]),
+    ("n", [("xmos1b*4", "oss"), ("xmxd2b*8", "xd2s"), ("xmbias",), ("xmgd2b*8", "gd2s"), ("xmbcap*2", "vss")]),
     ("p", [("xmxd1p",), ("xmxd2p",), ("xmxd3p",), ("xmxd4p",),
            ("xmgd1p",), ("xmgd2p",), ("xmgd3p",), ("xmgd4p",),
-           ("xmos1p",), ("xmos2p",)]),
+           ("xmos1p",), ("xmos2p",), ("xcxd*2",), ("xcgd*2",), ("xcos*4",)]),
     # ramp reset driver, phase and output buffers
     ("n", [("xmr1n", "xmr2n", "rst1"), ("xmb1n", "xmb2n", "gph_b"),
            ("xmphgn", "xmphgbn", "phg"), ("xmphtn", "xmphtbn", "pht"),
@@ -67,12 +67,13 @@ def devices():
             continue
         params = dict(word.split("=") for word in words if "=" in word)
         kind = "n" if "nfet" in words[5] else "p"
-        table[words[0]] = (words[1], words[2], words[3], kind, float(params["w"]), float(params["l"]))
+        table[words[0]] = (words[1], words[2], words[3], kind, float(params["w"]), float(params["l"]),
+                           words[5].endswith("_lvt"))
     return table
 
 
 def chain(table, names):
-    """Return w, l, the gate of each finger, the net of each column and lvt (never) of one diffusion.
+    """Return w, l, the gate of each finger, the net of each column and lvt of one diffusion.
 
     A name written NAME*N is one device drawn as N fingers of w/N.
     """
@@ -86,13 +87,13 @@ def chain(table, names):
         start = first[0] if len(names) == 1 else next(n for n in (first[0], first[2]) if n not in table[split[1][0]][::2])
     columns, gates = [start], []
     for name, fingers in split:
-        drain, gate, source, _, w, l = table[name]
-        assert (w / fingers, l) == (width, first[5]), f"vco: {name} differs in size within its diffusion"
+        drain, gate, source, _, w, l, lvt = table[name]
+        assert (w / fingers, l, lvt) == (width, first[5], first[6]), f"vco: {name} differs in size within its diffusion"
         for _ in range(fingers):
             assert columns[-1] in (drain, source), f"vco: {name} does not continue its diffusion"
             columns.append(source if columns[-1] == drain else drain)
             gates.append(gate)
-    return width, first[5], gates, columns, False
+    return width, first[5], gates, columns, first[6]
 
 
 def ordered(nets):
