@@ -26,11 +26,12 @@ cout out 0 0.2p
 set num_threads=1
 
 * Run the fixture's 2 pF column first, then 50 pF more from the pad to vss,
-* across the sensor, and split between them. Each case starts again from en,
+* across the sensor, and split between them, then the light loads of 5, 10 and
+* 20 pF from the pad to vss, where the move peaks. Each case starts again from en,
 * because the pad's capacitance can't be switched like a column. A change from
 * the 50 pF column to the 2 pF one also settles slower than a restart, as the
 * open column's top node relaxes (to 0.002 % in 16 us at tt).
-foreach case 0 1 2 3
+foreach case 0 1 2 3 4 5 6
   * Stop 3.3 us after each window opens, 5.5 periods of 0.6 us (20 % long).
   set window_from = 14u
   set window_to = 17.3u
@@ -53,6 +54,18 @@ foreach case 0 1 2 3
   if $case = 3
     alterparam cpad_extra = 25e-12
     alterparam cacross_extra = 25e-12
+  end
+  if $case = 4
+    alterparam cpad_extra = 5e-12
+    alterparam cacross_extra = 0
+  end
+  if $case = 5
+    alterparam cpad_extra = 10e-12
+    alterparam cacross_extra = 0
+  end
+  if $case = 6
+    alterparam cpad_extra = 20e-12
+    alterparam cacross_extra = 0
   end
   reset
   tran 2n $window_to

@@ -105,14 +105,22 @@ def supply(path):
     }
 
 
-def capacitance(path):
-    """largest move of the period from the reference window (key 0) to each loaded case"""
+def capacitance(path, light_from=None):
+    """largest move of the period from the reference window (key 0) to each loaded case
+
+    With light_from, the cases from that key on are judged apart as light loads."""
     keys, means, deviation = window_table(path)
     if len(keys) < 2 or keys[0] != 0:
         raise MeasureError("the capacitance bench needs the reference window 0 and a loaded case")
     reference = means[0]
     figures = {f"period{int(key)}_us": mean * 1e6 for key, mean in zip(keys, means)}
-    figures["period_move_pct"] = max(abs(mean / reference - 1) for mean in means[1:]) * 100
+    heavy = [mean for key, mean in zip(keys[1:], means[1:]) if light_from is None or key < light_from]
+    light = [mean for key, mean in zip(keys[1:], means[1:]) if light_from is not None and key >= light_from]
+    if not heavy or (light_from is not None and not light):
+        raise MeasureError("the capacitance bench needs a loaded case of each kind")
+    figures["period_move_pct"] = max(abs(mean / reference - 1) for mean in heavy) * 100
+    if light:
+        figures["period_move_light_pct"] = max(abs(mean / reference - 1) for mean in light) * 100
     figures["period_dev_pct"] = deviation
     return figures
 
@@ -274,6 +282,7 @@ def main(argv=None):
 
     loaded = commands.add_parser("capacitance", help="period move from the reference window to each loaded case")
     loaded.add_argument("table", help="case (0 for the reference) and rising-edge time of each window's edges")
+    loaded.add_argument("--light-from", type=float, help="first case of the light loads, judged apart")
 
     rails = commands.add_parser("supply", help="period change between two supplies")
     rails.add_argument("table", help="supply and rising-edge time of each window's edges")
@@ -300,7 +309,7 @@ def main(argv=None):
         elif args.command == "windows":
             figures = windows(args.table)
         elif args.command == "capacitance":
-            figures = capacitance(args.table)
+            figures = capacitance(args.table, args.light_from)
         elif args.command == "supply":
             figures = supply(args.table)
         elif args.command == "settling":

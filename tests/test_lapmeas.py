@@ -225,6 +225,34 @@ def test_capacitance_cases_may_restart_in_time(tmp_path):
     assert figures["period_dev_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_capacitance_light_cases_apart(tmp_path):
+    rows = edge_rows([(0, 0.5e-6), (1, 0.5002e-6), (2, 0.4999e-6), (4, 0.5008e-6), (5, 0.4995e-6)], count=8)
+    figures = lapmeas.capacitance(write(tmp_path, "c.dat", rows), light_from=4)
+    assert figures["period_move_pct"] == pytest.approx(0.04, rel=1e-6)
+    assert figures["period_move_light_pct"] == pytest.approx(0.16, rel=1e-6)
+
+
+def test_capacitance_light_worst_in_both_orders(tmp_path):
+    for periods in ((0.5006e-6, 0.4990e-6), (0.4990e-6, 0.5006e-6)):
+        rows = edge_rows([(0, 0.5e-6), (1, 0.5001e-6), (4, periods[0]), (5, periods[1])], count=8)
+        figures = lapmeas.capacitance(write(tmp_path, "c.dat", rows), light_from=4)
+        assert figures["period_move_light_pct"] == pytest.approx(0.2, rel=1e-6)
+        assert figures["period_move_pct"] == pytest.approx(0.02, rel=1e-6)
+
+
+@pytest.mark.parametrize("windows", [[(0, 0.5e-6), (1, 0.5e-6)], [(0, 0.5e-6), (4, 0.5e-6)]])
+def test_capacitance_light_needs_both_kinds(tmp_path, windows):
+    with pytest.raises(lapmeas.MeasureError):
+        lapmeas.capacitance(write(tmp_path, "c.dat", edge_rows(windows)), light_from=4)
+
+
+def test_capacitance_light_from_command_line(tmp_path, capsys):
+    rows = edge_rows([(0, 0.5e-6), (1, 0.5e-6), (4, 0.5005e-6)], count=8)
+    path = write(tmp_path, "c.dat", rows)
+    assert lapmeas.main(["capacitance", str(path), "--light-from", "4"]) == 0
+    assert "period_move_light_pct = 0.1" in capsys.readouterr().out
+
+
 @pytest.mark.parametrize("windows", [[(0, 0.5e-6)], [(1, 0.5e-6), (2, 0.5e-6)]])
 def test_capacitance_needs_reference_and_loaded_case(tmp_path, windows):
     with pytest.raises(lapmeas.MeasureError):
