@@ -152,7 +152,9 @@ while run < 40
   if stage = 1
     let tcount = 0
   end
-  let late = time[1,n-1] gt tcount
+  * Count a rise as late only from the sample before it, since a crossing just ahead of tcount
+  * would be counted here but not by meas after td.
+  let late = time[0,n-2] gt tcount
   let late_edges = floor(mean(rises*late)*length(rises) + 0.5)
   let freq = 0
   if late_edges >= 3
