@@ -12,8 +12,16 @@ work=build/crossings
 result=runs/crossings.md
 benches=${CROSSINGS_BENCHES:-"startup stability mux array_switch vco period ladder"}
 table_only=0
+rerun=""
 if [ "${1:-}" = "--table" ]; then
   table_only=1
+elif [ "${1:-}" = "--rerun" ]; then
+  # One case again after a fix, kept beside the others and named in the table
+  if [ $# -ne 3 ]; then
+    echo "usage: scripts/crossings.sh --rerun BENCH CROSSING" >&2
+    exit 2
+  fi
+  rerun="$2.$3"
 fi
 
 # Read the crossing corners
@@ -82,7 +90,20 @@ run_all() {
 }
 
 # Build the layout and run, unless only the table is asked for
-if [ "$table_only" -eq 0 ]; then
+if [ -n "$rerun" ]; then
+  if [ ! -f "$work/sources.after" ]; then
+    echo "crossings: no finished run in $work to add $rerun to" >&2
+    exit 2
+  fi
+  if ! make --no-print-directory layout > "$work/layout.rerun.log" 2>&1; then
+    echo "crossings: make layout failed (see $work/layout.rerun.log)" >&2
+    exit 2
+  fi
+  rm -rf "${work:?}/$rerun"
+  run_case "${rerun%%.*}" "${rerun#*.}"
+  changes=$(git status --porcelain cells benches layout signoff | cut -c4- | tr '\n' ' ')
+  echo "$rerun $(git rev-parse --short HEAD) $changes" >> "$work/reruns"
+elif [ "$table_only" -eq 0 ]; then
   rm -rf "$work"
   mkdir -p "$work" runs
   echo "crossings: building the layout"
@@ -234,6 +255,14 @@ if moved:
               "change used the earlier file. Each case keeps its deck and netlists in its folder under "
               f"{work}.", ""]
     lines += [f"- {stamp}" for stamp in stamps]
+reruns = (work / "reruns").read_text().splitlines() if (work / "reruns").exists() else []
+if reruns:
+    lines += ["", "These cases were run again after the others, from the commit named, and their figures below are "
+              "those of the later run:", ""]
+    for entry in reruns:
+        fields = entry.split()
+        local = f", with local changes in {', '.join(fields[2:])}" if len(fields) > 2 else ""
+        lines.append(f"- {fields[0].replace('.', ' at ', 1)}, commit {fields[1]}{local}")
 lines.append("")
 
 for bench in benches:
