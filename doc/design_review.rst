@@ -361,9 +361,10 @@ Review of the drawn oscillator, the bias and the series resistor
 ----------------------------------------------------------------
 
 The converter held every row with lp_vco and lp_bias drawn and the pad's
-series resistor in place. The cost of its sign-off was then measured against
-what a small machine can run. The other findings of this review come with the
-work that covers them.
+series resistor in place. A review of the changed cells, benches and layout
+then checked each of its figures against a run on the extracted cells, and
+the cost of its sign-off against what a small machine can run. Findings 29
+and 33 remain partly open, and the runs that keep them open are named.
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +375,51 @@ work that covers them.
      - Severity
      - Fix
      - Test or run
+   * - 29
+     - The series resistor made R0 5.47 kOhm at tt, 6.21 at slow_cold and
+       4.82 at fast_hot, and Csw was trimmed for 1.5 us at 300 kOhm, so the
+       slope was 1.8 % under 5 ps per ohm and 100 kOhm read 3.6 % long. No
+       row saw it, and the self-test cannot, because the ladder path does
+       not pass the resistor.
+     - high
+     - Rows on the linearity fit: the slope at tt within 0.5 % of 5 ps per
+       ohm, R0 at most 4 kOhm at every corner, and k within 15 % at every
+       corner. The datasheet gives T_out = k (R + R0) with k and R0 at
+       each corner and R0's drift. A smaller resistor (2.8 kOhm with 2 pF
+       on sum, drawn) met both fit rows, but a larger Ci, more GBW and more
+       capacitance on sum each moved the period with sensor capacitance
+       further over 0.1 %, and light loads of 5 to 20 pF, which the rows
+       did not hold before, move it most. The 5 kOhm resistor was kept.
+     - Rows linearity_slope, linearity_slope_corners and
+       linearity_intercept, and cap_period_move_light with 5, 10 and 20 pF
+       on the pad, in the CI run of 4b32a2a (extracted cells). The slope,
+       intercept and light-load rows miss and are on the pending list, with
+       the attempts in the design notes (Offset R0 over its budget; Period
+       moved by light sensor capacitance). `make drift` gives R0's drift.
+   * - 30
+     - The vco bench fed lp_vco from an ideal 1 uA, while lp_bias gives
+       0.73 uA at slow_cold and 1.34 uA at fast_hot. On lp_bias the drawn
+       oscillator read 129.5 ns of transfer phase at slow_cold, and 9.0 ns
+       of ground phase and a 1.95 ns gap at fast_hot.
+     - medium
+     - The vco bench instantiates lp_bias. The one-shot and the gap delays
+       are compensated (lvt gate capacitor, low-trip inverters, a share of
+       the one-shot's current from the supply, wider switches and mirrors),
+       at 5 uA more supply current.
+     - vco rows at every corner on lp_bias, and ground_phase_mismatch,
+       phase_gap_mismatch and transfer_phase_mismatch with 10 samples at
+       tt, in the CI run of 4b32a2a (extracted cells). A slow_cold run of
+       ten samples read 129.76 ns of transfer phase in one, which no row
+       holds (design notes, Open problems).
+   * - 31
+     - The corner crossings dated from before the oscillator and the bias
+       were drawn and the series resistor added.
+     - medium
+     - The crossings are rerun whenever a block changes.
+     - runs/crossings.md, every bench at the five crossings from commit
+       89dee45 (extracted cells). Every row held. The vco bench's count
+       failed at tt with res and cap low, was fixed, and that case was run
+       again from 154f7e9.
    * - 32
      - Sign-off outgrew a small machine. The clean-clone run of 8a1ac8e took
        320 CPU-minutes and 47 min 15 s on 8 cores, so a 2-core machine would
@@ -393,3 +439,17 @@ work that covers them.
        SIGNOFF PASS on both configurations. On equal hardware that is about
        two thirds of the old decks' cost (an estimate from single runs of
        the old decks), not half.
+   * - 33
+     - The 100 kOhm point lay above the best-fit line at every corner
+       (+0.077 % at fast_hot extracted), from a term that grows with the
+       oscillator's frequency, never measured alone against its 0.10 %
+       budget line.
+     - medium
+     - The term is measured from Csw's top plate at the end of each phase
+       and the mean of sum, and split into the part that adds to R0, the
+       gain part and the rest. The rest is the integrator's recovery from
+       each packet, unfinished when the transfer phase ends.
+     - `make transfer-term` (runs/transfer_term.md, commit 89dee45,
+       extracted cells): 0.073, 0.096 and 0.080 % from the best-fit line at
+       tt, slow_cold and fast_hot, within the 0.10 % line, slow_cold at 96 %
+       of it. Trims and crossings ran on the extracted cells.

@@ -10,7 +10,7 @@ A switched-capacitor charge-balance loop sets the period. The sensor current flo
 
 - 5 ps per ohm (0.5 us per 100 kOhm) from 100 kOhm to 1 MOhm, within 0.5 % of reading from the best-fit line at every corner
 - Period independent of the supply to 0.2 % from 1.62 to 1.98 V
-- Holds its figures with up to 50 pF of sensor and line capacitance at the pad
+- Phase margin and settling held with up to 50 pF of sensor and line capacitance at the pad, and the 100 kOhm period within 0.1 % with 50 pF (not yet with 5 to 20 pF, see Limitations)
 - Rail-to-rail output with 50 % duty, divided by two from the oscillator
 - 16-bit count of 50 MHz reference cycles over 64 output periods, 16 counts per kOhm
 - On-chip self-test through a 100, 200, 400 and 800 kOhm res_high_po ladder, judged in logic
@@ -73,7 +73,25 @@ The fixture's figures come from the array_switch bench in the CI run of commit a
 
 ### Sensor capacitance
 
-The sensor, the row line and the array switches of every column put capacitance on the pad. A 5 kOhm res_high_po between the pad gate and the summing node holds that capacitance off the integrator's loop, so the converter keeps its figures with up to 50 pF in all at the pad, from the pad to vss, across the sensor, or split between them. The rows stability_cap_pad, stability_cap_across and stability_cap_split hold the phase margin with 50 pF in each of those places, cap_period_move holds the period at 100 kOhm in a 50 pF column within 0.1 % of the period in a 2 pF column, and cap_settling holds the settling into a 50 pF column to the settling row's 200 us. The resistor is part of R0 on the pad path only, so the ladder and the self-test do not see it.
+The sensor, the row line and the array switches of every column put capacitance on the pad. A 5 kOhm res_high_po between the pad gate and the summing node holds that capacitance off the integrator's loop, so the converter keeps its figures with up to 50 pF in all at the pad, from the pad to vss, across the sensor, or split between them. The rows stability_cap_pad, stability_cap_across and stability_cap_split hold the phase margin with 50 pF in each of those places, cap_period_move holds the period at 100 kOhm in a 50 pF column within 0.1 % of the period in a 2 pF column, and cap_settling holds the settling into a 50 pF column to the settling row's 200 us. The resistor is part of R0 on the pad path only, so the ladder and the self-test do not see it. With 5 to 20 pF on the pad the 100 kOhm period moves by up to 0.18 %, more than with 50 pF, and the row cap_period_move_light that holds those loads is open (see Limitations).
+
+## Transfer function
+
+The output period is a straight line in the sensor's resistance with an offset:
+
+    T_out = k * (R + R0)
+
+k and R0 are the slope and intercept of the best-fit line through 100 kOhm, 200 kOhm, 500 kOhm and 1 MOhm (rows linearity_slope, linearity_slope_corners and linearity_intercept). R0 holds the pad's 5 kOhm series resistor, the pad gate and the fixture's array switch, and the integrator's tracking error at the end of each transfer phase, less the mean dip of the summing node. k follows Csw and so carries the kit's MIM corners.
+
+| Corner | k (ps per ohm) | R0 (ohm) | Period at 300 kOhm (us) |
+|---|---|---|---|
+| tt | 4.912 | 5465 | 1.5000 |
+| slow_cold | 5.503 | 6189 | 1.6846 |
+| fast_hot | 4.353 | 4826 | 1.3265 |
+
+At tt process and 1.8 V, R0 reads 5350 ohm at -20 C, 5464 ohm at 27 C and 5668 ohm at 85 C, a drift of +318 ohm over the range, about 3 ohm per K, most of it the series resistor's temperature coefficient, while k moves by 0.08 % (runs/drift.md, `make drift`, extracted cells). The kit's MIM capacitor carries no temperature coefficient in ngspice, so the drift of k holds only the other terms. The figures in the table come from the CI run named under Electrical characteristics.
+
+Csw is trimmed so that 300 kOhm reads 1.5 us at tt. The slope at tt is therefore 1.8 % under 5 ps per ohm and R0 is over the 4 kOhm that a trim for the slope needs (both rows are open, see Limitations), so a sensor chip that needs absolute resistance should calibrate k and R0, for example against two known resistors on the sensor row. The ladder's self-test does not replace that calibration (see Self-test).
 
 ## Electrical characteristics
 
@@ -163,6 +181,16 @@ The plots are made by scripts/plots.py (`make plots`) from the same run, with th
 
 ![Period after a step from 100 kOhm to 1 MOhm](settling.png)
 
+## Limitations
+
+These figures miss their rows in the CI run named under Electrical characteristics and stand on the project's pending list.
+
+| Row | Limit | Worst figure | What it means for the sensor chip |
+|---|---|---|---|
+| cap_period_move_light | at most 0.1 % | 0.178 % at slow_cold | With 5 to 20 pF on the pad the 100 kOhm period moves by up to that share from its value with the 2 pF column, against 0.04 % with 50 pF. Keep a row's capacitance constant between calibration and use, or hold it at 50 pF. |
+| linearity_intercept | at most 4000 ohm | 6189 ohm at slow_cold | R0 is larger than planned, so the 300 kOhm period is longer than k times 300 kOhm by that share. |
+| linearity_slope | within 0.5 % of 5 ps per ohm at tt | 4.912 ps per ohm | The gain is trimmed for 1.5 us at 300 kOhm instead of for the slope. |
+
 ## Counter
 
 lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates, so the counter adds little to the supply current while it waits.
@@ -185,6 +213,8 @@ Raise test_en to run the self-test. The counter selects the 100, 200, 400 and 80
 The result stays until test_en falls. The counter then clears st_done and st_pass, returns to the pad and waits 16384 cycles before its next window. Raising or dropping test_en in the middle of a window discards that window.
 
 The ladder's units and the tap switches are on the chip, so the self-test checks the loop, Csw, the divider, the mux and the counter without a sensor. The ratio depends on R0 (about R0 / 200 kOhm) and on the ladder's matching, not on the absolute value of the resistors or of Csw.
+
+What the self-test cannot see: the pad path. The pad gate, the pad's 5 kOhm series resistor, the sensor chip's array switch and any leakage or capacitance at the pad are outside the ladder path, so R0 of the pad path, its drift and the period's move with sensor capacitance are not checked. Because the self-test judges ratios, it does not see k either: a Csw or a divider ratio that is off by a few percent passes, as long as the loop stays linear. A tap ratio of 2.00 within 1.5 % bounds the ladder path's R0 to about 3 kOhm and the loop's own non-linearity between 100 and 800 kOhm.
 
 ## Operation
 

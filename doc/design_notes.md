@@ -17,6 +17,22 @@ The loop starts from en and settles at tt in about 10 us at 300 kOhm. The figure
 
 The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias in all (startup bench), 18 uA for the integrator (stability bench), 4.0 uA for lp_vco with lp_sc at 4 MHz (vco bench), 2 uA for the divider, and 6 uA through the sensor at 100 kOhm. alpha at 100 kOhm is about twice the plan's 0.15, which is still well inside the stable range.
 
+## Supply current by block
+
+`make block-currents` runs the supply current bench's converter deck at 100 kOhm and tt with each block of the top level on a 0 V source of its own, and averages each current over whole oscillator cycles (runs/block_currents.md, commit 89dee45, every cell extracted, and a second run with lp_vco from its schematic). The deck is written from cells/lapperiod.spice by scripts/block_currents.py, so it follows the top level.
+
+| Block | Extracted cells (uA) | Schematic figure of d2238eb (uA) | Plan's budget (uA) |
+|---|---|---|---|
+| lp_integrator | 23.5 | 18 | 20 |
+| lp_vco with lp_sc | 19.3 | 4.0 | 12 |
+| sensor column at 100 kOhm | 5.7 | 6 | 6 |
+| lp_bias | 3.9 | 3.9 | 4 |
+| lp_divider | 2.0 | 2 | 2 |
+| lp_mux and the select drivers | 0.0 | | |
+| Sum | 54.5 | 34.4 (isupply) | 44 |
+
+The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator's first version came from two blocks. The integrator's second stage went from 14 to 20 units to hold vctl against the packet's charge step (see Summing node unsettled at the end of the transfer phase), which added 5.5 uA. The drawn oscillator drives 1.08 pF of extracted wiring over 528 capacitors (gph 87 fF, xfer 78 fF and tq 73 fF the largest), which took lp_vco from 4.0 to 14.2 uA at 3.86 MHz. The sensor current fell by 0.3 uA with the pad's series resistor. Holding the phases at the bias that lp_bias really gives then added 5.1 uA more to lp_vco (see Oscillator phases at the bias that lp_bias gives). With lp_vco from its schematic and every other cell extracted, the converter draws 44.4 uA, so about 10 uA of the oscillator's 19.3 uA is its wiring. The oscillator's wiring charge and its compensated delays are over its line in the plan's budget by 7.3 uA and the integrator by 3.5 uA. Neither was cut, because each fix that was run cost a row more than it saved (the integrator's recovery, the oscillator's transfer phase at slow_cold). The supply_current row of 90 uA holds with the counter included (see the results tables).
+
 ## Run times
 
 `.ci/run` in a clean clone of commit a99ad6d (8 cores, empty HOME) took 17 min 53 s of wall time and 125 CPU-minutes (124 min 16 s user and 58 s system, as `time` prints them), with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 935 s of it and `signoff run signoff/lapperiod_core.toml` 134 s. On a machine of two cores of the same speed it would take a little over an hour.
@@ -86,19 +102,21 @@ The ladder's and the supply's twenty mismatch runs still take about a third of t
 
 ## Corner crossings
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow (`make crossings`, results in runs/crossings.md, started from commit 63bc3d1 with the core extracted and the integrator's second stage at 14 units). The worst figure of each bench over the five crossings is below.
+Each block's shortest bench was run once outside CI at the five crossings that the specification's ranges allow (`make crossings`, results in runs/crossings.md), from commit 89dee45 with every cell extracted, the oscillator biased by lp_bias and the pad's 5 kOhm series resistor in place. Every row held at every crossing. The worst figure of each bench over the five crossings is below.
 
 | Bench | Worst figure | Crossing |
 |---|---|---|
-| startup | 0.125 us, 0.85 uA | tt with res and cap high |
-| stability | 60.5 degrees (68.2 degrees after the second stage was widened) | ff, 1.98 V, -20 C, low |
-| mux | 104.9 ohm on, 8.9 pA into sum | ss, 1.62 V, 85 C, high; ff, 1.62 V, 85 C, low |
+| startup | 0.242 us, 0.85 uA | tt with res and cap high |
+| stability | 75.4 degrees, 89.6 degrees with 50 pF on the pad | ff, 1.98 V, -20 C, low |
+| mux | 125.0 ohm for a tap switch, 104.9 ohm for the pad gate | ss, 1.62 V, 85 C, high |
+| mux | 8.9 pA into sum | ff, 1.62 V, 85 C, low |
 | array_switch | 104.4 ohm, 31.8 ohm of change, 0.005 nA idle | ss, 1.62 V, 85 C; ff, 1.98 V, -20 C; ff, 1.62 V, 85 C |
-| vco | 15.1 MHz at the lower rail, transfer phase 132.8 ns | ss, 1.62 V, 85 C; tt with res and cap low |
-| period | 14.3 % gain error, 0.021 % deviation | tt with res and cap high, before the Csw trim |
-| ladder | 0.67 % ratio error, 0.12 % deviation | ff, 1.98 V, -20 C, low |
+| vco | transfer phase 133.1 ns | tt with res and cap high |
+| vco | gap 2.33 ns, ground phase 12.1 ns | ff, 1.62 V, 85 C, low |
+| period | 12.4 % gain error, 0.011 % deviation | tt with res and cap high; ss, 1.62 V, 85 C |
+| ladder | 0.39 % ratio error, 0.027 % deviation | ff, 1.62 V, 85 C, low; ss, 1.62 V, 85 C |
 
-Two cases gave no figure at first. The mux bench's operating point failed at ss, 1.62 V and 85 C with gmin at 1e-15, and with 1e-14 it reads 104.9 ohm and 1.6 pA into sum there. The ladder bench's windows were too short at tt with res and cap high, where the period is 14 % long, and with the windows of the committed deck (162 us) it reads 0.042 %. Both fixes are in the benches, and both cases were rerun once with `signoff sim runs/crossings.toml`.
+The vco bench gave no figure at first at tt with res and cap low, where its count of pulses after the bias had settled ran one ahead of what meas found (see Oscillator count past the settling time). After the fix that case was run again with `scripts/crossings.sh --rerun vco typical_passives_low`, which names it and its commit in the table, and it reads 11.20 ns of ground phase, 2.48 ns of gap and 136.6 ns of transfer phase. Before the oscillator was compensated, its first version on lp_bias held the three sign-off corners but left 8.9 ns of ground phase at ff, 1.62 V and 85 C and 9.3 ns at tt with res and cap low, which is why the one-shot takes part of its current from the supply.
 
 ## Offset R0 and the model
 
@@ -130,6 +148,18 @@ The figures below come from the model bench (`signoff sim signoff/lapperiod.toml
 | Converter's best-fit intercept (linearity bench) | +419 | +552 | +375 |
 
 With the pad's 5 kOhm series resistor in the pad path and every cell extracted, the CI run of commit 2f30118 reads R0 as 5358, 6071 and 4762 ohm at tt, slow_cold and fast_hot against best-fit intercepts of +5467, +6205 and +4820 ohm (linearity bench), and the model row as 0.026, 0.015 and 0.028 %. The end-of-transfer term agrees with its formula within 1.3 %. The mean term is negative, so the dip's recovery outweighs the tracking part of the mean by about half a millivolt. R0 is never fitted to the converter. The intercepts are listed only as a check.
+
+### Incomplete transfer at 100 kOhm
+
+The 100 kOhm point lies above the best-fit line at every corner, so a term that grows with the oscillator's frequency lengthens the shortest periods. `make transfer-term` runs the linearity bench's columns with Csw's top plate, sum, vcm and the phases saved, and turns the top plate at the end of each transfer phase (epsilon) and of each ground phase, and the mean of sum over whole cycles (delta), into the period error that each predicts (runs/transfer_term.md, commit 89dee45, every cell extracted). Epsilon is split into the part that follows the sensor current, which only adds to R0, the part that is constant, which is a gain error, and the rest. Only the rest bends the line, and it is the integrator's recovery from each packet, not finished when the transfer phase ends. At 100 kOhm it is 1.77, 2.09 and 2.13 mV at tt, slow_cold and fast_hot, against 0.02, 0.10 and -0.01 mV at 200 kOhm, whose transfer phase is twice as long. The top plate still falls from 9.18 to 7.82 mV between 150 and 200 ns into the transfer phase at tt.
+
+| Corner | Transfer phase at 100 kOhm (ns) | Rest of epsilon (mV) | 100 kOhm point from the best-fit line, end of transfer (%) | Same, whole bench (%) | Budget line (%) |
+|---|---|---|---|---|---|
+| tt | 240.2 | 1.77 | 0.073 | 0.068 | 0.10 |
+| slow_cold | 269.9 | 2.09 | 0.096 | 0.082 | 0.10 |
+| fast_hot | 209.1 | 2.13 | 0.080 | 0.085 | 0.10 |
+
+The budget's 0.10 % for incomplete transfer at 100 kOhm is a share of the linearity row, so it stands against the deviation from the best-fit line through all four columns, as the row sees it. The term holds that line at every corner, with slow_cold at 96 % of it. Measured from the line through the other three columns, the same term is 0.15 to 0.19 %. The ground phase leaves a constant -0.4 to -1.0 mV (the ground switch's channel charge), and the mean of sum moves the 100 kOhm point by -0.012 % at worst. With lp_vco from its schematic, finding 33's all-schematic figure of 0.325 % could not be reproduced on the first drawn oscillator, because that schematic's ground pulse was about 4 ns and left up to 100 mV on Csw; no converter figure comes from a schematic oscillator.
 
 ### Model parameters
 
@@ -294,14 +324,43 @@ The supply bench's second window was first opened 9 us after the ramp to vdd_hi.
 
 Probes that wrote every edge of the linearity benches showed that the old 1 MOhm window and the 3 MOhm window of the wide bench still counted periods about 0.02 % short, and the rounded edge times biased the wide reading low as well. With every window opening on a settled loop, linearity at slow_cold reads 0.0817 % of reading in the CI run of a99ad6d against 0.0754 % in that of 2f30118, and the wide linearity at tt 0.0886 % against 0.0666 % (extracted cells). The earlier figures were optimistic by that much, and the new windows are the ones to trust.
 
+### Oscillator phases at the bias that lp_bias gives
+
+The vco bench fed lp_vco from an ideal 1 uA at every corner, while the extracted lp_bias gives 0.73 uA at slow_cold and 1.34 uA at fast_hot. Biased by lp_bias, the drawn oscillator read a transfer phase of 129.5 ns at slow_cold against its 130 ns row, and a ground phase of 9.0 ns and a gap of 1.95 ns at fast_hot against 10 and 2 ns, because every starved delay followed the bias current, which changes 1.84 times between those corners. The bench now instantiates lp_bias with en, as the converter does, and the starved delays are compensated instead of following the bias alone. The one-shot's pulse capacitor is an lvt PMOS gate (W 34, L 2) whose charge grows as the thresholds fall, its clear inverter trips low, and its current is shared between the bias mirror (W 24, L 1) and a long NMOS from the supply. A regular PMOS capacitor passed the three corners but left 8.9 ns at fast_hot_low and 9.3 ns at typical_passives_low, because its charge grew with the supply. The gap delays got PMOS gate loads, low-trip inverters, 6 um switches and W 64 mirrors, since the narrow switches had degenerated the near-threshold mirrors at slow_cold. The hold capacitor on ib went to W 40, because the larger mirrors dipped ib by 70 mV each cycle with 0.5 pF.
+
+The price is current. lp_vco with lp_sc draws 19.5 uA at tt near 4 MHz against 14.4 uA before, and 12 uA in the plan's budget. By group (vco bench, supply split by group) the gap delays take 4.8 uA, the one-shot 3.3 uA, the toggle 1.9, the non-overlap gates 2.0, the phase buffers 1.7, the Schmitt trigger 1.4, the output buffer 1.0 and the V-to-I 0.9 uA. Most of the old 14.4 uA was the extracted wiring switching, and most of the 5 uA added is the gate loads and the crowbar of the low-trip inverters. Halving those inverters saved 1.9 uA at fast_hot but cost 1.75 ns of transfer phase at slow_cold.
+
+### Period moved by light sensor capacitance
+
+The sensor capacitance rows judged 50 pF only, but the move of the 100 kOhm period is largest with a few pF. With the cap_period bench's light cases (5, 10 and 20 pF more from the pad to vss), the 100 kOhm period moves by 0.166, 0.167 and 0.121 % at tt and 0.160, 0.161 and 0.115 % at fast_hot against 0.042 and 0.039 % with 50 pF (`signoff sim signoff/lapperiod.toml cap_period`, every cell extracted, commit 6677331), over the 0.1 % of cap_period_move. The row cap_period_move_light now holds those cases and is on the pending list. Probes of sum, and the transfer term's mean of sum of -1.2 to -1.6 mV at 100 kOhm against about 0 at 1 MOhm, point to the integrator slewing on every packet at 100 kOhm. Csw takes its charge from the few pF on sum in a few ns, so sum dips by up to 200 mV at fast_hot, which the input pair cannot follow linearly, and the slewing pulls the mean of sum below vcm. Capacitance on the pad refills part of the dip through the series resistor, the integrator slews less, and the period lengthens by up to the share of that mean in VDD - vcm. A few pF behind 5 kOhm already refill most of what they can, so the move saturates and then falls as the pad's time constant outgrows the cycle. Every change tried in the pad path and the integrator made it larger, as the next note shows, so the cure must keep the integrator out of slewing, for example a slower transfer or an input stage with a wider linear range. That was not built.
+
+### Offset R0 over its budget
+
+R0, the intercept of the linearity fit, is 5464, 6189 and 4826 ohm at tt, slow_cold and fast_hot, against the 4 kOhm that keeps 300 kOhm within about 1.4 % at tt once Csw is trimmed for the slope. The pad's 5 kOhm series resistor sets it, and everything else in R0 adds about 0.45 kOhm at tt and 0.85 kOhm at slow_cold, so the resistor must come down to about 2.8 kOhm. Every attempt to do so while the sensor capacitance rows held failed. The figures come from runs at fast_hot and 100 kOhm in scratch copies of the project, each with its changed cells drawn and every cell extracted, the first with the oscillator of that time; the 10 pF move of the first attempt comes from the cap_period bench's light case with today's oscillator:
+
+| Attempt | R0 at slow_cold (ohm) | Move with 50 pF (%) | Move with 10 pF (%) | Other rows |
+|---|---|---|---|---|
+| 2.8 kOhm, 2 pF of MIM from sum to vss, Csw 24.63 um for the slope | 3949 | 0.086 | 0.33 | linearity 0.137 % at slow_cold, phase margin 69.3 degrees at fast_hot |
+| 3 kOhm, Ci 56.7 pF | | 0.262 | | |
+| 2.8 kOhm, GBW 1.5 times (Miller capacitor 1.2 pF) | | 0.57 | | |
+| 2.8 kOhm and 2 pF as the first, 6 or 14 pF more on sum (ideal capacitors in the top level of a scratch copy) | | -0.39, -0.57 | -0.06, -0.25 | |
+| 5 kOhm, as built | 6189 | 0.039 | 0.161 | |
+| 5 kOhm, transfer slowed by 8 or 20 kOhm between lp_sc and sum (ideal resistors in the top level of a scratch copy, tt) | | -0.070, -0.232 | +0.128, -0.048 | light loads at 5 pF +0.128 and +0.019 % |
+
+The first attempt was built and drawn in full and met both fit rows (R0 3434, 3949 and 3008 ohm, slope 5.0023 ps per ohm at tt), but it doubled the move with light capacitance and cost the linearity, phase margin and open-sensor rows much of their margin, so the 5 kOhm resistor was kept. A larger integrator conductance 2 pi GBW Ci was expected to shrink the move as the square of itself, because it shortens the dip that the pad refills and the tail that the pad returns, but it made the move larger: with 2 pF on the pad the error at the end of the transfer phase falls as 1/(GBW Ci), while with 50 pF it stays near 5.4 to 6.4 mV, so the term that offset the rise of the mean of sum went away. More capacitance on sum gave a shallower dip but turned the move negative and larger. A slower transfer, which shrinks the dip at its source, cut the light-load move at 5 pF from 0.166 % to 0.019 % with 20 kOhm, which fits the slewing, but a negative move that grows with the pad's capacitance took its place (-0.23 % with 50 pF), and the period at 100 kOhm rose by 0.8 % from the slower transfer. The linearity_intercept and linearity_slope rows are on the pending list, and Csw keeps its trim for 1.5 us at 300 kOhm, because a trim for the slope with R0 at 5.5 kOhm would put 300 kOhm 1.8 % long against period_typical's 2 %.
+
+### Oscillator count past the settling time
+
+At typical_passives_low the vco bench counted nine pulses after the bias had settled, while meas found only eight rising crossings after that time, because one crossing fell between the last sample before tcount and the first after it. The frequency search then failed and every row of that crossing was not measured. A rise now counts as late only when the sample before it is past tcount, so the count never exceeds what meas finds, and the crossing reads 11.20 ns of ground phase and 136.6 ns of transfer phase. The three sign-off corners read as before.
+
 ## Open problems
 
-The corner crossings in runs/crossings.md were run before the integrator's second stage was widened, when the phase margin read 60.5 degrees at ff, 1.98 V and -20 C with res and cap low. With the twenty-unit stage, the stability bench reads 68.2 to 79.3 degrees over the five crossings (`signoff sim runs/crossings.toml stability` on the extracted core). The other benches were not rerun at the crossings after that change.
+With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
 
-The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see above), and the supply row with mismatch holds at 0.109 % against 0.2 %.
+The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
-The transfer phase at 6.5 MHz is 132.9 ns at slow_cold on the extracted oscillator against its 130 ns row, and the smallest gap 2.48 ns at fast_hot against 2 ns. Both come from one trade of the same gate delays, and the bench's frequency tolerance leaves about 0.8 ns of scatter in the transfer figure.
+The transfer phase at 6.5 MHz is 131.8 ns at slow_cold on the extracted oscillator against its 130 ns row. The mismatch rows of the phases run at tt, as every mismatch row does, but a run of ten samples at slow_cold (`signoff sim signoff/lapperiod_core.toml vco --corner slow_cold`) read 129.76 ns in one of them and 130.5 to 133.5 ns in eight others, with no figure from the tenth. The small bias diode of lp_vco (W 1, L 2) is the likely source, and a W 4, L 8 diode moved the nominal transfer phase at slow_cold by -2.4 ns, so it needs the phases retuned.
 
-The corner crossings were not rerun with the drawn oscillator and bias or with the pad's series resistor.
+The integrator's 3-sigma offset of 2.7 mV is over the plan's 1 mV budget (see Integrator offset over its budget), and the supply row with mismatch holds at 0.109 % against 0.2 %.
 
 With one path on, the mux adds 3.6 pF to the summing node at tt, and 0.45 pF with all paths off. The stability bench carries the real mux, ladder, pad and column, so this load is in its figure.
