@@ -52,32 +52,29 @@ save v(phg) v(phg_b) v(pht) v(pht_b) v(out) v(xsc.top) v(sum) v(xvco.ramp) i(vsu
 
 * Results, created in the constant plot so that every run can update them
 let vh = vsupply/2
-let targets = vector(4)
+* The 133 kHz point of the 3 MOhm stretch range holds no row, so the search stops at 400 kHz.
+let targets = vector(3)
 let targets[0] = 6.5e6
 let targets[1] = 4e6
 let targets[2] = 4e5
-let targets[3] = 1.333e5
-let cycles = vector(4)
+let cycles = vector(3)
 let cycles[0] = 8
 let cycles[1] = 10
 let cycles[2] = 4
-let cycles[3] = 3
-let tolerance = vector(4)
+let tolerance = vector(3)
 let tolerance[0] = 0.005
 let tolerance[1] = 0.005
 let tolerance[2] = 0.02
-let tolerance[3] = 0.03
-let slope_guess = vector(4)
+let slope_guess = vector(3)
 let slope_guess[0] = 4
 let slope_guess[1] = 8
 let slope_guess[2] = 12
-let slope_guess[3] = 16
 let fmax = 0
 let fmin = 0
 let reset_ok = 0
-let vtarget = vector(4)
-let ftarget = vector(4)
-let kvco = vector(4)
+let vtarget = vector(3)
+let ftarget = vector(3)
+let kvco = vector(3)
 let settle = -1
 let ttransfer = -1
 let idd = -1
@@ -240,7 +237,17 @@ while run < 40
 
   * Measure current, output and phases at 4 MHz
   if stage = 2
+    * The phase-only runs take the ground phase and the gaps at 6.5 MHz, so they need no second search
+    let at_phases = 0
     if target = 1
+      let at_phases = 1
+    end
+    if phases = 1
+      if target = 0
+        let at_phases = 1
+      end
+    end
+    if at_phases = 1
       let idd = -1
       let ibias = -1
       let duty = -1
@@ -332,6 +339,10 @@ while run < 40
       let vtarget[target] = vrun
       let ftarget[target] = freq
       if target = 0
+        if phases = 1
+          destroy $curplot
+          break
+        end
         let target = 1
         let iteration = 0
         let vlo = 0.25
@@ -407,7 +418,7 @@ while run < 40
         let kvco[target] = ln(freq/fplus)/(2*delta)
       end
     end
-    if target < 3
+    if target < 2
       let previous = target
       let target = target + 1
       let stage = 2
@@ -445,10 +456,6 @@ let fmin_khz = fmin/1e3
 let kvco_4mhz = kvco[1]
 let kvco_400khz = kvco[2]
 let alpha_1meg = packet/cint*kvco[2]
-let kvco_133khz = kvco[3]
-let alpha_3meg = packet/cint*kvco[3]
-let vctl_133khz = vtarget[3]
-let f_133khz_khz = ftarget[3]/1e3
 let vctl_6m5 = vtarget[0]
 let vctl_4mhz = vtarget[1]
 let vctl_400khz = vtarget[2]
@@ -461,8 +468,6 @@ if phases = 0
   echo "kvco_4mhz = $&kvco_4mhz"
   echo "kvco_400khz = $&kvco_400khz"
   echo "alpha_1meg = $&alpha_1meg"
-  echo "kvco_133khz = $&kvco_133khz"
-  echo "alpha_3meg = $&alpha_3meg"
 end
 echo "tground_ns = $&tground"
 echo "gap_ns = $&gap"
@@ -482,8 +487,6 @@ echo "f_4mhz_mhz = $&f_4mhz_mhz"
 if phases = 0
   echo "vctl_400khz = $&vctl_400khz"
   echo "f_400khz_khz = $&f_400khz_khz"
-  echo "vctl_133khz = $&vctl_133khz"
-  echo "f_133khz_khz = $&f_133khz_khz"
 end
 echo "runs = $&run"
 .endc

@@ -4,7 +4,7 @@ lapperiod is a resistance-to-period converter for SKY130. It reads one resistive
 
     T_out = 2 * T_osc = 4 * Csw * (R + R0) * a / (1 - a)        a = 2/3, Csw = 1.25 pF
 
-Both loop voltages come from one divider, so the supply and the oscillator's curve cancel and only Csw and the divider ratio set the gain.
+Both loop voltages come from one divider, so the supply and the oscillator's curve cancel and only Csw and the divider ratio set the gain. The offset R0 is the pad path's series resistance and the loop's own terms, and the datasheet gives k = 4 Csw a / (1 - a) and R0 at each corner as the slope and intercept of the best-fit line, T_out = k (R + R0).
 
     vdd - array switch - sensor - pad - pad gate - 5 kOhm ---------+
     vdd - tap switch sel[4:1] - ladder - ladder gate -- sum -------+--- Ci ---+
@@ -136,6 +136,9 @@ Longer runs are make targets outside CI, recorded in runs/:
 |---|---|
 | `make sweep` | The converter at 20 sensor values from 100 kOhm to 1 MOhm at tt, with every period's deviation |
 | `make crossings` | Each block's shortest bench at the corner crossings of the specification's ranges |
+| `make drift` | The linearity bench at tt process at -20, 27 and 85 C, with the fit's slope k and intercept R0 |
+| `make transfer-term` | The terms of the period at each linearity column from Csw's top plate and the summing node, at tt, slow_cold and fast_hot |
+| `make block-currents` | Each block's supply current at 100 kOhm and tt, with a second run of lp_vco from its schematic |
 | `make model-sweep` | The model from 100 kOhm to 3 MOhm at each corner, parameters from the model bench's block simulations |
 | `make model-records` | Long model records: settling after a step and 1000-period records |
 | `make logic` | The counter's testbench and reset test in Icarus |
@@ -152,7 +155,7 @@ Longer runs are make targets outside CI, recorded in runs/:
 | lp_mux | pad and ladder T-switches of pfet_01v8_lvt and nfet_01v8 at the summing node, a 5 kOhm res_high_po between the pad gate and sum that holds the sensor's capacitance off the loop, four pfet_01v8 tap switches of L 0.5 um from vdd, local select logic |
 | lp_integrator | two-stage Miller amplifier, NMOS input pair, Ci = 40 pF of MIM units with a reset switch |
 | lp_sc | Csw, one cap_mim_m3_1 of 24.4 um, with transmission gates to sum and to vss |
-| lp_vco | PMOS V-to-I, timing capacitor, Schmitt trigger, one-shot, non-overlapping phases, toggle cleared by en, output buffer |
+| lp_vco | PMOS V-to-I, timing capacitor, Schmitt trigger, one-shot and gap delays compensated against the bias current's corner spread, non-overlapping phases, toggle cleared by en, output buffer |
 | lapperiod | top level with the estimated loads of the wires between blocks, included by the benches |
 | lp_counter | SystemVerilog period counter with self-test, synthesized on sky130_fd_sc_hd |
 | lp_model | real-number SystemVerilog model of lapperiod |
