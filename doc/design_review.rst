@@ -6,7 +6,7 @@ stability and start-up at the worst corner with real loads, the logic's
 sequences, and the CPU time of the longest run. Each finding below shows a
 failing case in the plan as it stood. The plan was then fixed, and no limit
 was eased. The last column names the test or run that covers the finding. A
-figure there comes from the CI run named in the README (commit 2f30118),
+figure there comes from the CI run named in the entry or, where none is named, from the CI run of commit 2f30118,
 with every analog cell extracted, unless the entry names another run, and
 says whether it comes from the extracted cells, the schematic, the RTL or
 the model.

@@ -103,14 +103,17 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def margin_text(row, worst):
+def margin_text(row, worst, values=()):
+    """distance of the worst figure from its nearer limit, as a share of that limit"""
     if worst is None:
         return ""
+    candidates = [worst, *values]
+    shares = []
     if "max" in row and row["max"] != 0:
-        return f"{(row['max'] - worst) / abs(row['max']) * 100:.0f} %"
+        shares.append(min((row["max"] - value) / abs(row["max"]) for value in candidates))
     if "min" in row and row["min"] != 0:
-        return f"{(worst - row['min']) / abs(row['min']) * 100:.0f} %"
-    return ""
+        shares.append(min((value - row["min"]) / abs(row["min"]) for value in candidates))
+    return f"{min(shares) * 100:.0f} %" if shares else ""
 
 
 def table(config, run):
@@ -148,7 +151,7 @@ def table(config, run):
             worst = float(number.group(1)) if number else None
         label = f"{name}{' (stretch)' if row.get('stretch') else ''}"
         lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {mismatch} | {margin_text(row, worst)} | {origin} | {status} |")
+                     + f" | {mismatch} | {margin_text(row, worst, [float(r['value']) for r in records])} | {origin} | {status} |")
     return lines
 
 

@@ -69,7 +69,7 @@ The array switch that selects a column belongs to the sensor chip. The converter
 | Change of on-resistance from 1.62 to 1.98 V | under 50 ohm | 36 ohm at worst |
 | Off leakage of all idle columns of a row into the pad at ff, 1.98 V and 85 C, with VDD/3 across each switch | under 0.2 nA | 0.00503 nA for seven columns |
 
-The fixture's figures come from the array_switch bench in the CI run of commit a99ad6d, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
+The fixture's figures come from the array_switch bench in the CI run of commit ed64b88, on the schematic. The fixture's switch is a pfet_01v8 of W 120 um (two fingers around one shared drain) and L 0.5 um. A pfet_01v8 of L 0.15 um leaks about 68 nA a column at fast_hot, which would make the error 16.9 % of reading there.
 
 ### Sensor capacitance
 
@@ -95,48 +95,52 @@ Csw is trimmed so that 300 kOhm reads 1.5 us at tt. The slope at tt is therefore
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit a99ad6d with an empty HOME on 8 cores, 17 min 53 s and 125 CPU-minutes, SIGNOFF PASS on both configurations). The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described under Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 <!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical | at most 2 % | 0.001833 |  |  |  | 100 % | extracted cells | pass |
-| period_corners | at most 15 % | 0.001833 | 12.31 | 11.57 |  | 18 % | extracted cells | pass |
+| period_typical | at most 2 % | 0.001167 |  |  |  | 100 % | extracted cells | pass |
+| period_corners | at most 15 % | 0.001167 | 12.3 | 11.57 |  | 18 % | extracted cells | pass |
 | output_swing | at least 90 % of supply | 100 | 100 | 100 |  | 11 % | extracted cells | pass |
-| linearity | at most 0.5 % of reading | 0.0657 | 0.08173 | 0.07693 |  | 84 % | extracted cells | pass |
-| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.0141 to 0.3333 | 78 % | extracted cells | pass |
+| linearity | at most 0.5 % of reading | 0.0679 | 0.08195 | 0.08537 |  | 83 % | extracted cells | pass |
+| ladder_ratio | at most 1.5 % |  |  |  | tt, 3sigma of 10 samples, 0.01289 to 0.3373 | 78 % | extracted cells | pass |
 | noise | at most 0.02 % rms | 0.002294 | 0.002431 |  |  | 88 % | extracted cells | pass |
-| settling | at most 200 us | 25.76 | 31.09 | 25.89 |  | 84 % | extracted cells | pass |
-| supply | at most 0.2 % | 0.022 | 0.02953 | 0.01131 |  | 85 % | extracted cells | pass |
+| settling | at most 200 us | 25.86 | 31.13 | 25.96 |  | 84 % | extracted cells | pass |
+| supply | at most 0.2 % | 0.0205 | 0.02107 | 0.04051 |  | 80 % | extracted cells | pass |
 | stability | at least 60 deg | 81.5 | 86.45 | 76.18 |  | 27 % | extracted cells | pass |
 | startup | at most 20 us | 0.2041 | 0.3218 | 0.1407 |  | 98 % | extracted cells | pass |
 | startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
-| supply_current | at most 90 uA | 68.26 |  |  |  | 24 % | extracted cells and counter cells | pass |
-| model | at most 0.5 % | 0.0235 | 0.01288 | 0.02767 |  | 94 % | model against extracted cells | pass |
-| linearity_wide (stretch) | at most 0.5 % of reading | 0.08864 |  |  |  |  | extracted cells | printed, gates nothing |
+| supply_current | at most 90 uA | 73.36 |  |  |  | 18 % | extracted cells and counter cells | pass |
+| model | at most 0.5 % | 0.02763 | 0.01312 | 0.03061 |  | 94 % | model against extracted cells | pass |
+| linearity_wide (stretch) | at most 0.5 % of reading | 0.08909 |  |  |  |  | extracted cells | printed, gates nothing |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL around the model | pass |
 | reset_test | at most 0 | 0 |  |  |  |  | RTL | pass |
 | flow_setup | at least 0 ns | 10.58 |  |  |  |  | routed counter | pass |
 | flow_hold | at least 0 ns | 0.1076 |  |  |  |  | routed counter | pass |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed counter | pass |
-| cap_period_move | at most 0.1 % | 0.04196 | 0.004275 | 0.04874 |  | 51 % | extracted cells | pass |
-| cap_period_deviation | at most 1 % | 0.003859 | 0.01197 | 0.001643 |  | 99 % | extracted cells | pass |
-| cap_settling | at most 200 us | 29.53 | 29.7 | 25.02 |  | 85 % | extracted cells | pass |
-| cap_settling_deviation | at most 1 % | 0.002146 | 0.01602 | 0.00208 |  | 98 % | extracted cells | pass |
-| ladder_corners | at most 1.5 % | 0.1791 | 0.1793 | 0.2764 |  | 82 % | extracted cells | pass |
-| supply_mismatch | at most 0.2 % | 0.1101 |  |  | 10 samples, 0.005513 to 0.1101 | 45 % | extracted cells | pass |
-| open_sensor_static | at least 1311 us | 2998 | 2998 | 1827 |  | 39 % | extracted cells | pass |
+| cap_period_move | at most 0.1 % | 0.04196 | 0.00342 | 0.03942 |  | 58 % | extracted cells | pass |
+| cap_period_move_light | at most 0.1 % | 0.1669 | 0.1779 | 0.161 |  | -78 % | extracted cells | fail |
+| cap_period_deviation | at most 1 % | 0.004821 | 0.02134 | 0.003833 |  | 98 % | extracted cells | pass |
+| cap_settling | at most 200 us | 29.65 | 29.79 | 24.85 |  | 85 % | extracted cells | pass |
+| cap_settling_deviation | at most 1 % | 0.0007896 | 0.01548 | 0.001006 |  | 98 % | extracted cells | pass |
+| ladder_corners | at most 1.5 % | 0.1838 | 0.1759 | 0.2582 |  | 83 % | extracted cells | pass |
+| supply_mismatch | at most 0.2 % | 0.08627 |  |  | 10 samples, 0.003007 to 0.08627 | 57 % | extracted cells | pass |
+| open_sensor_static | at least 1311 us | 2998 | 2998 | 1837 |  | 40 % | extracted cells | pass |
 | pad_short_static | at least 1311 us | 2997 | 2997 | 2998 |  | 129 % | extracted cells | pass |
-| period_deviation | at most 1 % | 0.001167 | 0.0092 | 0.001885 |  | 99 % | extracted cells | pass |
-| first_edge_delay | at least 1 | 10.67 | 16.78 | 5.502 |  | 450 % | extracted cells | pass |
-| linearity_deviation | at most 1 % | 0.001447 | 0.006411 | 0.003366 |  | 99 % | extracted cells | pass |
-| ladder_deviation | at most 1 % | 0.002033 | 0.01023 | 0.005799 |  | 99 % | extracted cells | pass |
-| ladder_deviation_mismatch | at most 1 % | 0.005048 |  |  | 10 samples, 0.001018 to 0.005048 | 99 % | extracted cells | pass |
-| settling_deviation | at most 1 % | 0.001701 | 0.009932 | 0.002081 |  | 99 % | extracted cells | pass |
-| supply_deviation | at most 1 % | 0.003167 | 0.004452 | 0.001131 |  | 100 % | extracted cells | pass |
-| supply_deviation_mismatch | at most 1 % | 0.005848 |  |  | 10 samples, 0.001001 to 0.005848 | 99 % | extracted cells | pass |
-| isupply_deviation | at most 1 % | 0.002412 |  |  |  | 100 % | extracted cells and counter cells | pass |
-| linearity_wide_deviation | at most 1 % | 0.003556 |  |  |  | 100 % | extracted cells | pass |
+| period_deviation | at most 1 % | 0.003833 | 0.006827 | 0.002262 |  | 99 % | extracted cells | pass |
+| first_edge_delay | at least 1 | 10.68 | 16.79 | 5.528 |  | 453 % | extracted cells | pass |
+| linearity_slope | at least 4.975 ps/ohm and at most 5.025 ps/ohm | 4.912 |  |  |  | -1 % | extracted cells | fail |
+| linearity_slope_corners | at least 4.25 ps/ohm and at most 5.75 ps/ohm | 4.912 | 5.503 | 4.353 |  | 2 % | extracted cells | pass |
+| linearity_intercept | at most 4000 ohm | 5464 | 6189 | 4826 |  | -55 % | extracted cells | fail |
+| linearity_deviation | at most 1 % | 0.002411 | 0.008549 | 0.002737 |  | 99 % | extracted cells | pass |
+| ladder_deviation | at most 1 % | 0.004565 | 0.01555 | 0.002153 |  | 98 % | extracted cells | pass |
+| ladder_deviation_mismatch | at most 1 % | 0.009132 |  |  | 10 samples, 0.00203 to 0.009132 | 99 % | extracted cells | pass |
+| settling_deviation | at most 1 % | 0.001822 | 0.008506 | 0.0009374 |  | 99 % | extracted cells | pass |
+| supply_deviation | at most 1 % | 0.005499 | 0.003563 | 0.001319 |  | 99 % | extracted cells | pass |
+| supply_deviation_mismatch | at most 1 % | 0.004812 |  |  | 10 samples, 0.0008334 to 0.004812 | 100 % | extracted cells | pass |
+| isupply_deviation | at most 1 % | 0.004823 |  |  |  | 100 % | extracted cells and counter cells | pass |
+| linearity_wide_deviation | at most 1 % | 0.004667 |  |  |  | 100 % | extracted cells | pass |
 | array_switch_resistance | at most 150 ohm | 98.61 | 101.2 | 95.92 |  | 33 % | schematic | pass |
 | array_switch_resistance_change | at most 50 ohm | 30.97 | 36.12 | 25.98 |  | 28 % | schematic | pass |
 | array_switch_idle_leakage | at most 0.2 nA | 1.415e-05 | 4.634e-06 | 0.005031 |  | 97 % | schematic | pass |
@@ -163,13 +167,16 @@ This configuration holds DRC, LVS and extraction of every drawn cell, and the ro
 | bias_startup | at most 20 us | 0.2018 | 0.3196 | 0.1395 |  | 98 % | extracted cells | pass |
 | bias_startup_current | at least 0.5 uA | 0.9779 | 0.7287 | 1.381 |  | 46 % | extracted cells | pass |
 | bias_enable_time | at most 20 us | 0.425 | 0.4855 | 0.3682 |  | 98 % | extracted cells | pass |
-| vco_top | at least 6.5 MHz | 19.59 | 8.054 | 31.05 |  | 24 % | extracted cells | pass |
+| vco_top | at least 6.5 MHz | 18.97 | 7.936 | 28.56 |  | 22 % | extracted cells | pass |
 | vco_floor | at most 60 kHz | 0 | 0 | 0 |  | 100 % | extracted cells | pass |
-| loop_alpha | at least 0.3 and at most 1 | 0.6111 | 0.6278 | 0.5947 |  | 41 % | extracted cells | pass |
-| ground_phase | at least 10 ns and at most 25 ns | 11.36 | 12.99 | 11.09 |  | 56 % | extracted cells | pass |
-| phase_gap | at least 2 ns | 2.668 | 3.161 | 2.476 |  | 24 % | extracted cells | pass |
-| transfer_phase | at least 130 ns | 135.8 | 132.9 | 136.9 |  | 2 % | extracted cells | pass |
-| transfer_settling | at most 0.5 mV | 0.095 | 0.113 | 0.058 |  | 77 % | extracted cells | pass |
+| loop_alpha | at least 0.3 and at most 1 | 0.6104 | 0.6273 | 0.5937 |  | 37 % | extracted cells | pass |
+| ground_phase | at least 10 ns and at most 25 ns | 12.48 | 13.45 | 13.7 |  | 25 % | extracted cells | pass |
+| phase_gap | at least 2 ns | 2.822 | 3.771 | 2.5 |  | 25 % | extracted cells | pass |
+| transfer_phase | at least 130 ns | 134.7 | 131.8 | 134.8 |  | 1 % | extracted cells | pass |
+| ground_phase_mismatch | at least 10 ns and at most 25 ns | 13.3 |  |  | 10 samples, 11.42 to 13.3 | 14 % | extracted cells | pass |
+| phase_gap_mismatch | at least 2 ns | 2.539 |  |  | 10 samples, 2.539 to 3.119 | 27 % | extracted cells | pass |
+| transfer_phase_mismatch | at least 130 ns | 132.8 |  |  | 10 samples, 132.8 to 136.2 | 2 % | extracted cells | pass |
+| transfer_settling | at most 0.5 mV | 0.099 | 0.161 | 0.062 |  | 68 % | extracted cells | pass |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit.
 
@@ -249,12 +256,12 @@ Every analog cell is drawn: the core (lp_integrator, lp_sc, lp_mux, lp_divider a
 | lp_mux | 11071 |
 | lp_ladder | 9894 |
 | lp_sc | 2030 |
-| lp_vco | 20950 |
+| lp_vco | 25713 |
 | lp_bias | 5885 |
 | Core, sum of the five core cells | 100288 |
-| All seven cells | 127123 |
+| All seven cells | 131886 |
 | lp_counter, placed by the stock flow without fill and taps | 5242.5 |
 
-The areas come from the LVS check of the CI run of commit a99ad6d.
+The areas are the cells' bounding boxes in the GDS that `make layout` draws at commit ed64b88, the layout of the CI run named above.
 
 ![Drawn cells](cells_layout.png)

@@ -35,11 +35,13 @@ The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator
 
 ## Run times
 
-`.ci/run` in a clean clone of commit a99ad6d (8 cores, empty HOME) took 17 min 53 s of wall time and 125 CPU-minutes (124 min 16 s user and 58 s system, as `time` prints them), with SIGNOFF PASS on both configurations. `signoff run signoff/lapperiod.toml` took 935 s of it and `signoff run signoff/lapperiod_core.toml` 134 s. On a machine of two cores of the same speed it would take a little over an hour.
+`.ci/run` in a clean clone of commit ed64b88 (8 cores, empty HOME, nothing else running) took 21 min 57 s of wall time and 162.0 CPU-minutes (160 min 57 s user and 66 s system, as `time` prints them), with SIGNOFF OPEN on the converter, whose only failures are the three rows on the pending list, and SIGNOFF PASS on the drawn cells. `signoff run signoff/lapperiod.toml` took 1046 s of it and `signoff run signoff/lapperiod_core.toml` 267 s.
 
-The clean-clone run of 8a1ac8e took 320 CPU-minutes and 47 min 15 s on the machine of that time, which was slower than the one of this run: the old period deck took 212 s there (run of 2f30118) and 116 CPU s here. An estimate for the old decks on this machine, added up from single runs of them with KLU made while the decks were cut (two of the ten ladder samples, every supply sample, one corner or three of the other benches, scaled to the rest), is about 190 CPU-minutes, so on equal hardware this version costs about two thirds of the old one. The old sign-off was not run whole on this machine. On a machine as slow as that of the run of 8a1ac8e, the same run would take about 210 CPU-minutes, over the 160 CPU-minute bar but still within 120 minutes of wall time on two cores. The macro's single extraction and the high range must therefore fit by cutting simulated time further.
+Since the run of a99ad6d (125 CPU-minutes) three things were added: the oscillator's bench biased by lp_bias, which waits 0.8 us for the bias in every point of its search, ten mismatch samples of the oscillator's phases, and three light loads in cap_period, each a restart from en. The clean-clone run of c85ba8e with them took 162.0 CPU-minutes (161 min 1 s user and 59 s system) and 22 min 0 s, over the 160 CPU-minute bar. Two cuts were made. The mismatch runs now take the ground phase and the gaps at 6.5 MHz, where they already search for the transfer phase, instead of in a second search at 4 MHz (88 CPU s a run at tt against about 117 s, ground phase 12.28 ns and gap 2.77 ns against 12.48 and 2.82 ns at 4 MHz), and the oscillator's search stops at 400 kHz, because the 133 kHz point of the 3 MOhm stretch range held no row. Dropping cap_period's 5 pF case was tried and undone, because it is the worst light load at slow_cold (0.178 % against 0.166 % for 10 and 20 pF). An earlier clean-clone run of 4b32a2a took 166.8 CPU-minutes and 25 min 17 s while other simulations shared the machine, which puts the cost of a busy machine at some 3 %.
 
-The cost was cut in four ways, and no row, corner or mismatch sample was dropped.
+The cuts saved about 300 CPU s in the oscillator's mismatch runs (85 to 91 s each against 111 to 123 s), but the run of ed64b88 still took 162.0 CPU-minutes, the same as the run of c85ba8e, because the other benches took 2 to 10 % longer than in that run with the same decks (the ladder's samples 176 to 197 s against 165 to 195 s, the supply's 97 to 105 s against 85 to 102 s). CI is therefore over its 160 CPU-minute bar by about 2 CPU-minutes, about the run-to-run spread of this machine. On two cores it would still land within 120 minutes of wall time (about 81 minutes of simulation at two at a time). The next cut has to come from the twenty mismatch runs of the ladder and the supply, whose waits are set by the loop's settling after each tap step and after the start (see below), and it must be made before the macro's single extraction adds to the cost.
+
+For the run of a99ad6d the cost had been cut in four ways, and no row, corner or mismatch sample was dropped.
 
 - The converter configuration factors with KLU. The noise deck goes back to Sparse with `option sparse` in its control section, because KLU breaks .noise, and reads 0.0022941 % at tt as before.
 - reltol went from 1e-4 to 3e-4, with gear kept. The period bench at tt took 80 CPU s against 99 s, and cap_period at fast_hot 277 s against 357 s, while cap_period_move there moved from 0.0474 % to 0.0493 % (`signoff sim`, extracted cells, old decks). The convergence check was rerun with it (runs/convergence.md): halving the step from 2 ns moves the period by 0.0027 % with gear.
@@ -63,42 +65,42 @@ The table gives each changed deck's simulated time and one figure before and aft
 
 The settling figure moves in steps of about one 5 us period with the oscillator's phase at the step, which is why cap_settling at tt moved by 2.9 us. The settling runs end about 1.5 periods after the ten settled periods that the measure needs at slow_cold. The supply ramp of 4 us is faster than the loop follows, as the old 8 us ramp was too (the period ran 37 % and 20 % short during them), and both give the same period at vdd_hi at tt. Folding the 2 pF reference of cap_period into the across-sensor run as a column change was tried at tt and dropped, because a restart from en settles sooner: closing a 50 pF column pushes about 30 pC into the pad, and opening it leaves the idle column's top node to relax for 16 us. A start at 1 MOhm or 800 kOhm, with the columns or taps stepped down, settles more slowly than the ascending order (47 us from en at 800 kOhm and tt). open_sensor is unchanged, because its figure is the longest interval without an edge in its 3 ms run, so a shorter run would move the figure at tt by far more than a tenth of its margin.
 
-The tables give each simulation's wall time in seconds in the CI run of a99ad6d, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores (about 317 CPU s in a run of `make flow`). The stability figure at tt in the drawn cells' configuration includes the wait for a free core.
+The tables give each simulation's wall time in seconds in the CI run of ed64b88, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores (about 317 CPU s in a run of `make flow`). The stability figure at tt in the drawn cells' configuration includes the wait for a free core.
 
 Converter, signoff/lapperiod.toml:
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
 | array_switch | 0 | 0 | 0 |  |
-| cap_period | 217 | 190 | 238 |  |
-| cap_settling | 127 | 122 | 148 |  |
+| cap_period | 387 | 315 | 457 |  |
+| cap_settling | 148 | 141 | 165 |  |
 | divider | 0 | 0 | 0 |  |
-| flow | 222 |  |  |  |
-| isupply | 200 |  |  |  |
-| ladder | 171 | 151 | 199 | 10 runs, 168 to 190 |
-| linearity | 189 | 196 | 221 |  |
-| linearity_wide | 327 |  |  |  |
-| logic | 20 |  |  |  |
-| model | 108 | 89 | 137 |  |
-| noise | 1 | 1 |  |  |
-| open_sensor | 80 | 83 | 79 |  |
-| period | 43 | 43 | 58 |  |
+| flow | 210 |  |  |  |
+| isupply | 189 |  |  |  |
+| ladder | 193 | 162 | 223 | 10 runs, 176 to 197 |
+| linearity | 191 | 177 | 210 |  |
+| linearity_wide | 334 |  |  |  |
+| logic | 15 |  |  |  |
+| model | 105 | 98 | 141 |  |
+| noise | 1 | 2 |  |  |
+| open_sensor | 84 | 91 | 87 |  |
+| period | 55 | 51 | 61 |  |
 | reset | 0 |  |  |  |
-| settling | 126 | 113 | 132 |  |
-| stability | 4 | 5 | 4 |  |
-| startup | 3 | 2 | 2 |  |
-| supply | 92 | 87 | 90 | 10 runs, 81 to 94 |
+| settling | 121 | 113 | 129 |  |
+| stability | 5 | 6 | 6 |  |
+| startup | 3 | 3 | 3 |  |
+| supply | 104 | 93 | 103 | 10 runs, 97 to 105 |
 
 Drawn cells, signoff/lapperiod_core.toml:
 
 | Bench | tt | slow_cold | fast_hot | Mismatch samples at tt |
 |---|---|---|---|---|
-| mux | 1 | 1 | 1 |  |
-| stability | 55 | 6 | 6 |  |
-| startup | 3 | 3 | 3 |  |
-| vco | 87 | 76 | 102 |  |
+| mux | 1 | 1 | 2 |  |
+| stability | 74 | 7 | 10 |  |
+| startup | 4 | 3 | 4 |  |
+| vco | 198 | 160 | 236 | 10 runs, 85 to 91 |
 
-The ladder's and the supply's twenty mismatch runs still take about a third of the CPU time. Their waits are set by the loop's settling after each tap step and after the start, so a further cut must come from a loop that settles in fewer cycles or from switching each tap a fixed number of out edges after the last, as lp_counter does, rather than at fixed times sized for the slowest corner.
+The ladder's and the supply's twenty mismatch runs and the oscillator's ten still take about two fifths of the CPU time. Their waits are set by the loop's settling after each tap step and after the start, so a further cut must come from a loop that settles in fewer cycles or from switching each tap a fixed number of out edges after the last, as lp_counter does, rather than at fixed times sized for the slowest corner.
 
 ## Corner crossings
 
@@ -356,6 +358,8 @@ At typical_passives_low the vco bench counted nine pulses after the bias had set
 ## Open problems
 
 With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
+
+CI takes 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar (see Run times).
 
 The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
