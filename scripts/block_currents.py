@@ -242,18 +242,15 @@ def write_table(runs, output, labels=("tt", "schematic_vco")):
                      + f" | {budget_text} |")
     lines.append("| Sum of the rows | " + " | ".join(f"{found[label][0]['sum_ua']:.3f}" for label in columns)
                  + " | 44 (macro with its sensor) |")
-    lines.append("| Supply over the same cycles | "
-                 + " | ".join(f"{found[label][0]['total_ua']:.3f}" for label in columns) + " |  |")
-    lines.append("| Supply over the counted output periods (the isupply bench's converter figure) | "
-                 + " | ".join(f"{found[label][0]['periods_ua']:.3f}" for label in columns) + " |  |")
-    lines.append("| Whole oscillator cycles averaged | "
-                 + " | ".join(f"{found[label][0]['cycles']:.0f}" for label in columns) + " |  |")
-    lines.append("| Oscillator frequency (MHz) | "
-                 + " | ".join(f"{found[label][0]['oscillator_mhz']:.4f}" for label in columns) + " |  |")
-    lines.append("| Output period (us) | "
-                 + " | ".join(f"{found[label][0]['period_us']:.5f}" for label in columns) + " |  |")
-    lines.append("| Largest single-period deviation (%) | "
-                 + " | ".join(f"{found[label][0]['period_dev_pct']:.4g}" for label in columns) + " |  |")
+    summary = [("Supply over the same cycles", "total_ua", ".3f"),
+               ("Supply over the counted output periods (the isupply bench's converter figure)", "periods_ua", ".3f"),
+               ("Whole oscillator cycles averaged", "cycles", ".0f"),
+               ("Oscillator frequency (MHz)", "oscillator_mhz", ".4f"),
+               ("Output period (us)", "period_us", ".5f"),
+               ("Largest single-period deviation (%)", "period_dev_pct", ".4g")]
+    for heading, key, style in summary:
+        lines.append(f"| {heading} | "
+                     + " | ".join(format(found[label][0][key], style) for label in columns) + " |  |")
     lines.append("| CPU s | " + " | ".join(f"{found[label][1]:.0f}" if found[label][1] is not None else ""
                                             for label in columns) + " |  |")
     for label in columns:
