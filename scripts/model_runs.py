@@ -24,6 +24,15 @@ def log(message):
     print(f"model_runs: {message}", flush=True)
 
 
+def source_commit():
+    """short hash of the commit that the run comes from, marked where the tree has changes"""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True, check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return f"{commit} with uncommitted changes" if changes else commit
+
+
 def block_parameters(corner):
     """run the model bench's block part at one corner through signoff and read its parameters"""
     folder = os.path.join(WORK, corner)
@@ -93,7 +102,7 @@ def sweep(corners):
     path = os.path.join(ROOT, "runs", "model_sweep.csv")
     with open(path, "w") as handle:
         handle.write("# written by scripts/model_runs.py sweep (make model-sweep), lp_model in Icarus with "
-                     "parameters from the model bench's block simulations at each corner\n")
+                     f"parameters from the model bench's block simulations at each corner, commit {source_commit()}\n")
         handle.write("corner,rsens_ohm,period_us,period_dev_pct\n")
         for corner, rsens, mean, deviation in rows:
             handle.write(f"{corner},{rsens:.0f},{mean * 1e6:.6f},{deviation:.3g}\n")
@@ -104,8 +113,9 @@ def sweep(corners):
         handle.write("\n".join([
             "# Model sweep",
             "",
+            f"Run of commit {source_commit()}. "
             "`make model-sweep` runs the block simulations of the model bench at each corner "
-            "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted core) "
+            "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted cells) "
             "and then lp_model in Icarus at 21 sensor values from 100 kOhm to 3 MOhm. Each period is the mean "
             "of 64 output periods after 40 periods of settling. Every figure here comes from the model, "
             "not from transistors, and runs/model_sweep.csv holds each value.",
@@ -148,8 +158,9 @@ def records(corners):
         handle.write("\n".join([
             "# Model records",
             "",
+            f"Run of commit {source_commit()}. "
             "`make model-records` runs the block simulations of the model bench at each corner "
-            "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted core) "
+            "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted cells) "
             "and then lp_model in Icarus. Every figure here comes from the model, not from transistors.",
             "",
             "## Settling after a step",
