@@ -16,6 +16,7 @@ import model_bench  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 WORK = os.path.join(ROOT, "build", "model")
+COMMIT = []
 SWEEP = [100e3, 120e3, 150e3, 180e3, 200e3, 220e3, 270e3, 300e3, 330e3, 390e3, 470e3, 560e3,
          680e3, 820e3, 1e6, 1.2e6, 1.5e6, 1.8e6, 2.2e6, 2.7e6, 3e6]
 
@@ -102,7 +103,7 @@ def sweep(corners):
     path = os.path.join(ROOT, "runs", "model_sweep.csv")
     with open(path, "w") as handle:
         handle.write("# written by scripts/model_runs.py sweep (make model-sweep), lp_model in Icarus with "
-                     f"parameters from the model bench's block simulations at each corner, commit {source_commit()}\n")
+                     f"parameters from the model bench's block simulations at each corner, commit {COMMIT[0]}\n")
         handle.write("corner,rsens_ohm,period_us,period_dev_pct\n")
         for corner, rsens, mean, deviation in rows:
             handle.write(f"{corner},{rsens:.0f},{mean * 1e6:.6f},{deviation:.3g}\n")
@@ -113,7 +114,7 @@ def sweep(corners):
         handle.write("\n".join([
             "# Model sweep",
             "",
-            f"Run of commit {source_commit()}. "
+            f"Run of commit {COMMIT[0]}. "
             "`make model-sweep` runs the block simulations of the model bench at each corner "
             "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted cells) "
             "and then lp_model in Icarus at 21 sensor values from 100 kOhm to 3 MOhm. Each period is the mean "
@@ -158,7 +159,7 @@ def records(corners):
         handle.write("\n".join([
             "# Model records",
             "",
-            f"Run of commit {source_commit()}. "
+            f"Run of commit {COMMIT[0]}. "
             "`make model-records` runs the block simulations of the model bench at each corner "
             "(`python3 scripts/model_bench.py --blocks-only` through `signoff sim`, on the extracted cells) "
             "and then lp_model in Icarus. Every figure here comes from the model, not from transistors.",
@@ -196,6 +197,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", choices=("sweep", "records"))
     args = parser.parse_args(argv)
+
+    # read the commit before any record is rewritten
+    COMMIT.append(source_commit())
     try:
         corners = all_parameters()
         if args.run == "sweep":
