@@ -29,7 +29,8 @@ def source_commit():
     """short hash of the commit that the run comes from, marked where the tree has changes"""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True, check=True).stdout.strip()
-    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    # the records in runs/ are outputs, not sources
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"], cwd=ROOT,
                              capture_output=True, text=True, check=True).stdout.strip()
     return f"{commit} with uncommitted changes" if changes else commit
 
