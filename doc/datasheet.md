@@ -180,7 +180,7 @@ This configuration holds DRC, LVS and extraction of every drawn cell, and the ro
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. Margin is the distance of the worst figure from its limit, as a share of the limit.
 
-The plots are made by scripts/plots.py (`make plots`) from the same run, with the converter on transistors and every cell extracted, and the model's curves from runs/model_sweep.csv, which `make model-sweep` writes.
+The plots are made by scripts/plots.py (`make plots`) from the same run, with the converter on transistors and every cell extracted, and the model's curves from runs/model_sweep.csv, the model sweep named under Model.
 
 ![Output period against sensor resistance](period_vs_resistance.png)
 
@@ -200,7 +200,7 @@ These figures miss their rows in the CI run named under Electrical characteristi
 
 ## Counter
 
-lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates, so the counter adds little to the supply current while it waits.
+lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates.
 
 | Step | What the counter does |
 |---|---|
@@ -241,7 +241,7 @@ rtl/lp_model.sv is a real-number SystemVerilog model of the analog macro, with t
 
 After a step it approaches the new period by the share alpha at each oscillator cycle. It stops the oscillator below 60 kHz, so an open sensor keeps out static, and en low stops it at once with out low.
 
-Its parameters come from block simulations at each corner (the model bench). R_loop is the integrator's tracking error at the end of the transfer phase, 1 / (4 pi GBW Ci), less a smaller mean deviation of the summing node, both read from a simulation of the summing node at the loop's frequency. runs/model_sweep.md lists the parameters at each corner, and the model's period from 100 kOhm to 3 MOhm. The model row of the table compares the model with the converter on transistors at 300 kOhm.
+Its parameters come from block simulations at each corner (the model bench). R_loop is the integrator's tracking error at the end of the transfer phase, 1 / (4 pi GBW Ci), less a smaller mean deviation of the summing node, both read from a simulation of the summing node at the loop's frequency. runs/model_sweep.md lists the parameters at each corner and the model's period from 100 kOhm to 3 MOhm, from a run of commit 0de40a8 with the pad path's 5 kOhm resistor and the present trim of Csw (R0 of 5359 ohm and Csw of 1.2278 pF at tt). The model row of the table compares the model with the converter on transistors at 300 kOhm.
 
 The model has no noise and no slewing, so it shows neither the converter's resolution nor its settling time after a large step.
 
