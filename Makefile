@@ -2,9 +2,6 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_HD = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-LIB_TT = $(CELLS_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-COUNTER_PORTS = clk_ref en test_en out count valid tap overflow st_done st_pass sel
 
 .PHONY: all setup layout demo logic counter-netlist flow signoff pytest test sweep crossings drift model-sweep model-records transfer-term block-currents plots clean
 
@@ -23,29 +20,29 @@ logic: setup
 	@scripts/logic_bench.sh logic
 	@scripts/logic_bench.sh reset
 
-# counter on the kit's cells for the supply current bench
+# routed counter, extracted for the supply current bench
+FLOW_RESULTS = build/flow/results/sky130hd/lp_counter/base
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COUNTER_PORTS = vdd vss clk_ref en test_en out \
+  count15 count14 count13 count12 count11 count10 count9 count8 \
+  count7 count6 count5 count4 count3 count2 count1 count0 \
+  valid tap1 tap0 overflow st_done st_pass sel4 sel3 sel2 sel1 sel0
+
 counter-netlist: build/lp_counter.spice
 
-build/lp_counter.v: rtl/lp_counter.sv | setup
-	@mkdir -p build
-	@echo "counter-netlist: synthesizing lp_counter on sky130_fd_sc_hd (tt)"
-	@yosys -q -l build/lp_counter.yosys.log -p " \
-	  read_liberty -lib $(LIB_TT); \
-	  read_slang -D SYNTHESIS --top lp_counter rtl/lp_counter.sv; \
-	  synth -top lp_counter -flatten; \
-	  dfflibmap -liberty $(LIB_TT) -dont_use *lpflow*; \
-	  abc -liberty $(LIB_TT) -dont_use *lpflow* -dont_use *probe*; \
-	  opt_clean; \
-	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
-	  opt_clean -purge; \
-	  check -assert; \
-	  tee -o build/lp_counter.stat stat -liberty $(LIB_TT); \
-	  write_verilog -noattr -noexpr -nohex -nodec $@"
+$(FLOW_RESULTS)/6_final.gds: rtl/lp_counter.sv $(wildcard flow/*) | setup
+	@flow/run.sh --route
 
-build/lp_counter.spice: build/lp_counter.v scripts/verilog_to_spice.py
-	@$(PYTHON) scripts/verilog_to_spice.py $< $(CELLS_HD)/spice/sky130_fd_sc_hd.spice $@ \
-	  --top lp_counter --ports "$(COUNTER_PORTS)"
+build/lp_counter.spice: $(FLOW_RESULTS)/6_final.gds scripts/extract_counter.tcl scripts/counter_netlist.py
+	@rm -rf build/counter_extract
+	@mkdir -p build/counter_extract
+	@echo "counter-netlist: extracting $< with Magic"
+	@start=$$(date +%s); \
+	cd build/counter_extract && COUNTER_GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(abspath scripts/extract_counter.tcl) < /dev/null > extract.log 2>&1 || \
+	  { tail -n 20 extract.log >&2; echo "counter-netlist: extraction failed, log in build/counter_extract/extract.log" >&2; exit 1; }; \
+	echo "counter-netlist: extracted in $$(( $$(date +%s) - start )) s"
+	@$(PYTHON) scripts/counter_netlist.py build/counter_extract/lp_counter.flat.spice $@ --ports "$(COUNTER_PORTS)"
 
 flow: setup
 	@flow/run.sh

@@ -4,7 +4,7 @@ set -euo pipefail
 
 # check the machine's own tools
 missing=0
-for tool in signoff ngspice yosys openroad; do
+for tool in signoff ngspice yosys openroad magic; do
   if ! command -v "$tool" >/dev/null; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
