@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -11,6 +12,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import lapmeas  # noqa: E402
 
 CELLS_HD = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+COUNTER = os.path.join(ROOT, "build", "lp_counter.spice")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -41,8 +43,12 @@ def run_deck(name, values, includes, folder):
 
     log = os.path.join(folder, name + ".log")
     print(f"isupply: running {name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"isupply: {name} took {cpu:.1f} CPU s", flush=True)
     with open(log) as stream:
         output = stream.read()
     errors = [line for line in output.splitlines() if re.match(r"\s*error", line, re.I)]
@@ -55,6 +61,11 @@ def run_deck(name, values, includes, folder):
 
 
 def main():
+    # refuse a counter netlist that was not extracted from the routed layout
+    with open(COUNTER) as stream:
+        if "extracted by Magic" not in stream.readline():
+            raise BenchError(f"{COUNTER} is not the extracted counter, run make counter-netlist")
+
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -71,7 +82,7 @@ def main():
             raise BenchError(f"isupply: {figure} was not printed")
     window = lapmeas.windows(edges)
 
-    # counter on its cells, out at the converter's period
+    # routed counter from its extracted layout, out at the converter's period
     period = converter["period_us"] * 1e-6
     values = {
         "$ROOT": ROOT,

@@ -1,4 +1,4 @@
-lapperiod supply current of the counter on the kit's cells
+lapperiod supply current of the routed counter, extracted from its layout
 .include $ROOT/build/lp_counter.spice
 
 * supply and inputs
@@ -50,9 +50,9 @@ cw_sel2 sel2 0 20f
 cw_sel1 sel1 0 20f
 cw_sel0 sel0 0 20f
 
-* KLU cuts the factor time of the cells' 25000 equations by six. The tight reltol of the
-* converter benches is relaxed here, because only the average current is taken and the
-* cells' edges otherwise need twice the time steps.
+* KLU factors the extracted counter's 32600 equations. reltol 1e-3 reads within 0.5 % of the
+* converter benches' 3e-4 at two thirds of its CPU time. Looser settings read 2 to 3 % low,
+* and method=trap 7 % high.
 .option klu reltol=1e-3
 
 .save v(out) v(vdd) i(vdd) v(sel0) v(sel1)
