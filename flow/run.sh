@@ -12,6 +12,7 @@ cores=${FLOW_CORES:-2}
 # Record what the design was routed from, so that the check mode refuses stale results.
 sources=(rtl/lp_counter.sv flow/config.mk flow/constraint.sdc)
 
+# pick the steps
 route=1
 check=1
 case "${1:-}" in
