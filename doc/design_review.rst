@@ -60,7 +60,11 @@ First review
      - supply_current reads 68.3 uA at tt with the sensor, of which the
        counter's synthesized netlist on the kit's cells draws 18.9 uA at
        50 MHz (the CI run of commit 2f30118, every cell extracted). Five clock gates hold every register group but the
-       synchronizers, the edge detector and the running count.
+       synchronizers, the edge detector and the running count. Routed by the
+       stock flow and extracted from its layout, the counter draws 123.3 uA
+       and the row reads 177.75 uA, so it fails (`signoff sim` at commit
+       b50c1c9, every analog cell and the counter extracted). The risk is
+       open.
    * - 5
      - With an open sensor or a pad shorted to vss the VCO sits at its floor,
        and a floor of 0.1 to 0.3 MHz reads 1.3 to 4 MOhm with overflow clear.

@@ -17,7 +17,7 @@ lp_counter, a synthesized period counter on sky130_fd_sc_hd, counts 50 MHz refer
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described in the datasheet's Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described in the datasheet's Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). In that run the supply current added the current of the counter's synthesized netlist on the kit's cells to the converter's. The bench now simulates the routed counter extracted from its layout, and supply_current reads 177.75 uA at tt and fails (`signoff sim` at commit b50c1c9, see Supply current of the routed counter in [the design notes](doc/design_notes.md)). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 ### Converter (signoff/lapperiod.toml)
 
@@ -123,7 +123,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make demo` | Draws every cell and runs the whole converter, with every cell extracted, at 300 kOhm at the typical corner and prints its period |
-| `make test` | Runs what CI runs: the tests of the measurement code, then draws the core, synthesizes the counter, runs `signoff run` on each configuration in signoff/ and prints the pending list |
+| `make test` | Runs what CI runs: the tests of the measurement code, then draws the core, routes the counter in the stock flow and extracts it, runs `signoff run` on each configuration in signoff/ and prints the pending list |
 
 The project needs these tools on PATH. `make` installs the Python packages and Icarus Verilog when they are missing.
 
@@ -132,8 +132,8 @@ The project needs these tools on PATH. `make` installs the Python packages and I
 | `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending. |
 | ngspice 45 | Every analog bench |
 | SKY130 PDK under `$PDK_ROOT` (sky130A, sky130_fd_sc_hd) | Device models, standard cells, DRC and LVS decks |
-| Magic, netgen, KLayout | DRC, LVS and extraction, run by `signoff` |
-| Yosys with read_slang, OpenROAD and the OpenROAD flow under `$FLOW_HOME` | Synthesis of the counter and the stock flow (flow/run.sh) |
+| Magic, netgen, KLayout | DRC, LVS and extraction, run by `signoff`, and the counter's extraction (`make counter-netlist`) |
+| Yosys with read_slang, OpenROAD and the OpenROAD flow under `$FLOW_HOME` | The stock flow on the counter (flow/run.sh) |
 | Icarus Verilog (run with 13.0) | Counter testbench, reset test and the model in the model bench |
 | Python 3 with pytest, klayout and matplotlib | Layout script, measurement code in scripts/ and its tests, plots |
 
@@ -149,7 +149,7 @@ Longer runs are make targets outside CI, recorded in runs/:
 | `make model-sweep` | The model from 100 kOhm to 3 MOhm at each corner, parameters from the model bench's block simulations |
 | `make model-records` | Long model records: settling after a step and 1000-period records |
 | `make logic` | The counter's testbench and reset test in Icarus |
-| `make flow` | The stock flow on the counter |
+| `make flow` | The stock flow on the counter, routed again and checked |
 | `make plots` | The datasheet's plots from the last sign-off run |
 
 ## Cells
@@ -178,7 +178,7 @@ Longer runs are make targets outside CI, recorded in runs/:
 | tb/ | the counter's testbench around the model and its reset test |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script for the counter |
 | benches/ | ngspice decks, the sensor fixture and the window measurement, and in benches/model/ the model bench's block decks and its Icarus testbench |
-| scripts/ | measurement code, the model bench, the netlist converter, the sweep, crossing and convergence runs, the results table, the plots and the CI helpers |
+| scripts/ | measurement code, the model bench, the counter's extraction, the sweep, crossing and convergence runs, the results table, the plots and the CI helpers |
 | tests/ | pytest tests of the scripts, their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/ | both configurations, the locked limits and the pending list |
 | runs/ | recorded runs outside CI |

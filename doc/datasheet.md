@@ -95,7 +95,7 @@ Csw is trimmed so that 300 kOhm reads 1.5 us at tt. The slope at tt is therefore
 
 ## Electrical characteristics
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described under Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). The supply current adds the current of the counter's synthesized netlist on the kit's cells to the converter's. The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described under Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). In that run the supply current added the current of the counter's synthesized netlist on the kit's cells to the converter's. The bench now simulates the routed counter extracted from its layout, and supply_current reads 177.75 uA at tt and fails (`signoff sim` at commit b50c1c9, see Supply current of the routed counter in [the design notes](design_notes.md)). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 <!-- made by scripts/results_table.py signoff/lapperiod.toml build/signoff/lapperiod -->
 | Row | Limit | tt | slow_cold | fast_hot | Mismatch | Margin | Source | Status |
@@ -198,9 +198,11 @@ These figures miss their rows in the CI run named under Electrical characteristi
 | linearity_intercept | at most 4000 ohm | 6189 ohm at slow_cold | R0 is larger than planned, so the 300 kOhm period is longer than k times 300 kOhm by that share. |
 | linearity_slope | within 0.5 % of 5 ps per ohm at tt | 4.912 ps per ohm | The gain is trimmed for 1.5 us at 300 kOhm instead of for the slope. |
 
+The supply_current row fails as well since its bench simulates the routed counter extracted from its layout, and it is not on the pending list. The converter and the counter draw 177.75 uA at 100 kOhm and tt against 90 uA, and the counter takes 123.32 uA of it (`signoff sim` at commit b50c1c9, every analog cell and the counter extracted). Budget the supply for that current.
+
 ## Counter
 
-lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates, so the counter adds little to the supply current while it waits.
+lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates. As the stock flow routes it, with its clock tree and hold buffers, the counter still draws 123.32 uA at tt while it waits (see Limitations).
 
 | Step | What the counter does |
 |---|---|

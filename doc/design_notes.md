@@ -31,7 +31,7 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 | lp_mux and the select drivers | 0.0 | | |
 | Sum | 54.5 | 34.4 (isupply) | 44 |
 
-The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator's first version came from two blocks. The integrator's second stage went from 14 to 20 units to hold vctl against the packet's charge step (see Summing node unsettled at the end of the transfer phase), which added 5.5 uA. The drawn oscillator drives 1.08 pF of extracted wiring over 528 capacitors (gph 87 fF, xfer 78 fF and tq 73 fF the largest), which took lp_vco from 4.0 to 14.2 uA at 3.86 MHz. The sensor current fell by 0.3 uA with the pad's series resistor. Holding the phases at the bias that lp_bias really gives then added 5.1 uA more to lp_vco (see Oscillator phases at the bias that lp_bias gives). With lp_vco from its schematic and every other cell extracted, the converter draws 44.4 uA, so about 10 uA of the oscillator's 19.3 uA is its wiring. The oscillator's wiring charge and its compensated delays are over its line in the plan's budget by 7.3 uA and the integrator by 3.5 uA. Neither was cut, because each fix that was run cost a row more than it saved (the integrator's recovery, the oscillator's transfer phase at slow_cold). The supply_current row of 90 uA holds with the counter included (see the results tables).
+The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator's first version came from two blocks. The integrator's second stage went from 14 to 20 units to hold vctl against the packet's charge step (see Summing node unsettled at the end of the transfer phase), which added 5.5 uA. The drawn oscillator drives 1.08 pF of extracted wiring over 528 capacitors (gph 87 fF, xfer 78 fF and tq 73 fF the largest), which took lp_vco from 4.0 to 14.2 uA at 3.86 MHz. The sensor current fell by 0.3 uA with the pad's series resistor. Holding the phases at the bias that lp_bias really gives then added 5.1 uA more to lp_vco (see Oscillator phases at the bias that lp_bias gives). With lp_vco from its schematic and every other cell extracted, the converter draws 44.4 uA, so about 10 uA of the oscillator's 19.3 uA is its wiring. The oscillator's wiring charge and its compensated delays are over its line in the plan's budget by 7.3 uA and the integrator by 3.5 uA. Neither was cut, because each fix that was run cost a row more than it saved (the integrator's recovery, the oscillator's transfer phase at slow_cold). With the counter included the supply_current row of 90 uA held at 73.4 uA while the bench took the counter from Yosys alone, and fails with the routed counter extracted from its layout (see Supply current of the routed counter).
 
 ## Run times
 
@@ -66,6 +66,8 @@ The table gives each changed deck's simulated time and one figure before and aft
 The settling figure moves in steps of about one 5 us period with the oscillator's phase at the step, which is why cap_settling at tt moved by 2.9 us. The settling runs end about 1.5 periods after the ten settled periods that the measure needs at slow_cold. The supply ramp of 4 us is faster than the loop follows, as the old 8 us ramp was too (the period ran 37 % and 20 % short during them), and both give the same period at vdd_hi at tt. Folding the 2 pF reference of cap_period into the across-sensor run as a column change was tried at tt and dropped, because a restart from en settles sooner: closing a 50 pF column pushes about 30 pC into the pad, and opening it leaves the idle column's top node to relax for 16 us. A start at 1 MOhm or 800 kOhm, with the columns or taps stepped down, settles more slowly than the ascending order (47 us from en at 800 kOhm and tt). open_sensor is unchanged, because its figure is the longest interval without an edge in its 3 ms run, so a shorter run would move the figure at tt by far more than a tenth of its margin.
 
 The tables give each simulation's wall time in seconds in the CI run of ed64b88, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores (about 317 CPU s in a run of `make flow`). The stability figure at tt in the drawn cells' configuration includes the wait for a free core.
+
+Since commit 3b354d7 the route runs in the build ahead of `signoff run` (`make counter-netlist`, about 330 CPU s on two cores), and the flow bench only checks its results, in about 3 s. Since commit b50c1c9 the isupply bench simulates the routed, extracted counter, and its counter deck takes 835 CPU s against 152 s (see Supply current of the routed counter). Neither change has had a CI run yet. Together they would put CI at about 174 CPU-minutes.
 
 Converter, signoff/lapperiod.toml:
 
@@ -282,13 +284,13 @@ With an open sensor the oscillator does not stop at the upper rail of vctl. It s
 
 ### Counter over its cell budget
 
-The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells in 5243 um2 without fill and taps (flow bench), and Yosys alone maps it to 402 cells (`make counter-netlist`). About 340 of them are the counter without the self-test's ratio check. A ratio check in combinational logic took about 590 cells, so the check now runs bit by bit over the first 19 cycles of the wait after each tap, and st_done follows the last valid by those 19 cycles. The cell count was not cut further, because the counter's current, which the budget stands for, is 19.1 uA at tt against its 25 uA (isupply bench, `signoff sim` at tt).
+The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells in 5243 um2 without fill and taps (flow bench), and Yosys alone maps it to 402 cells. About 340 of them are the counter without the self-test's ratio check. A ratio check in combinational logic took about 590 cells, so the check now runs bit by bit over the first 19 cycles of the wait after each tap, and st_done follows the last valid by those 19 cycles. The cell count was not cut further, because the counter's current, which the budget stands for, was 19.1 uA at tt against its 25 uA (isupply bench, `signoff sim` at tt, on the Yosys netlist). Routed and extracted, the counter draws far more (see Supply current of the routed counter).
 
 ### Supply current bench in two decks
 
-The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the synthesized netlist at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count clock every cycle, which is the counter's normal load between reports.
+The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the counter at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count clock every cycle, which is the counter's normal load between reports.
 
-The counter deck takes the Yosys netlist, without the clock-tree and hold buffers that the stock flow adds (27 more cells in the routed design), and the kit's cell netlists carry no junction areas on their transistors. Both make the counter's current read somewhat low. The row reads 59.5 uA against 90 uA, but the counter's share of it does not come from a routed, extracted netlist.
+The counter deck first took the Yosys netlist on the kit's cell netlists, and now takes the routed counter extracted from its layout (see Supply current of the routed counter).
 
 ### Phase margin lost to the sensor's capacitance
 
@@ -355,11 +357,42 @@ The first attempt was built and drawn in full and met both fit rows (R0 3434, 39
 
 At typical_passives_low the vco bench counted nine pulses after the bias had settled, while meas found only eight rising crossings after that time, because one crossing fell between the last sample before tcount and the first after it. The frequency search then failed and every row of that crossing was not measured. A rise now counts as late only when the sample before it is past tcount, so the count never exceeds what meas finds, and the crossing reads 11.20 ns of ground phase and 136.6 ns of transfer phase. The three sign-off corners read as before.
 
+### Supply current of the routed counter
+
+The supply current bench took the counter from Yosys alone (402 cells) on the kit's cell netlists. Those netlists carry no junction areas, so no drain or source had junction capacitance, and the counter had no wiring and none of the cells that the stock flow adds, 25 clkbuf_16 in its clock tree and 30 clkdlybuf4s15 hold buffers among them. The counter read 18.93 uA and the supply_current row 73.36 uA at tt in the CI run of ed64b88.
+
+The build now routes the counter once (`flow/run.sh --route` into build/flow, from `make counter-netlist`) and extracts the routed layout 6_final.gds with Magic and the sky130A tech file, flat and capacitance only (scripts/extract_counter.tcl). scripts/counter_netlist.py writes build/lp_counter.spice in the deck's port order. It fails on a port that is missing, unexpected, unlabelled or connected to no device, on a transistor whose body is not on vdd (pfet) or vss (nfet), and on a node that touches capacitors only, such as a substrate node that no tap joins to vss. The netlist holds 6144 devices, as many as the 429 routed cells have in the kit's netlists, each with its junction areas, and 23042 capacitors of 4.08 pF in all, 0.78 pF of them between vdd and vss. The extraction takes 5 to 7 s (one CPU), against 227 s of wall time and about 330 CPU s for the route on two cores. The flow bench now runs `flow/run.sh --check` on those results and routes no more. It fails when they are missing or were routed from other versions of rtl/lp_counter.sv, flow/config.mk or flow/constraint.sdc.
+
+With the routed counter the row fails. The table gives `signoff sim signoff/lapperiod.toml isupply --corner tt` at each commit, every analog cell extracted. At b50c1c9 the counter netlist is the one that `make counter-netlist` built, which a second extraction with the committed scripts reproduced exactly. The CPU time of the Yosys netlist's deck comes from a scratch run of the same deck.
+
+| Counter netlist | counter_ua | idd_ua | CPU s of the counter deck |
+|---|---|---|---|
+| Yosys on the kit's cell netlists (commit 5a7c49d) | 18.93 | 73.36 | 152 |
+| Routed and extracted (commit b50c1c9) | 123.32 | 177.75 | 835 |
+
+The converter deck reads 54.43 uA in both (78 CPU s). A scratch run of the counter deck on the flow's 6_final.v mapped onto the kit's cell netlists, as the removed scripts/verilog_to_spice.py did, read 72.47 uA. The cells that the flow adds therefore take about 54 uA and the junctions and wiring about 51 uA more. The counter's clock tree and hold repair must shrink before the row can hold, and the bench itself does not change them.
+
+The counter deck costs 5.5 times what the Yosys netlist cost. At reltol 1e-3 its 32581 equations take about 6 Newton iterations at each of about 3800 time points, and device evaluation takes 72 % of the time. Scratch runs of the same deck with the period of the run above, one or two side by side on the shared 8-core machine, gave:
+
+| Counter deck options | counter_ua | CPU s |
+|---|---|---|
+| reltol 3e-4 | 123.96 | 1274 |
+| reltol 1e-3 (kept) | 123.32 | 839 |
+| reltol 1e-3, abstol 1e-9 | 123.37 | 824 |
+| reltol 1e-3, itl4 25 | 123.32 | 858 |
+| reltol 2e-3 | 120.87 | 585 |
+| reltol 3e-3 | 120.43 | 325 |
+| reltol 1e-3, method=trap | 131.96 | 388 |
+
+Every run used KLU and, but for the last, gear. No cheaper setting was found that reads as the tighter one does. The looser reltol values read 2 to 3 % low and trapezoidal integration 7 % high, and the window is already one output period. The rejected time points come from the truncation error, not from Newton, because a higher itl4 changed nothing. The bench therefore costs about 700 CPU s more than in the CI run of ed64b88 (see Run times).
+
 ## Open problems
 
 With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
 
 CI takes 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar (see Run times).
+
+With the routed counter extracted, the supply current at 100 kOhm and tt is 177.75 uA against the 90 uA of supply_current, and the counter draws 123.32 uA of it (see Supply current of the routed counter). The counter deck adds about 700 CPU s to CI, which would put it at about 174 CPU-minutes against its 160 CPU-minute bar.
 
 The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
