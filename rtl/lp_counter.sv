@@ -27,9 +27,14 @@ module lp_counter (
   localparam logic [1:0]  LAST_TAP    = 2'b10;
 
   // reset synchronizer, asserted at once by en low
+  // Its clock stops once en is through, because both stages then hold a
+  // constant 1. en low clears enable_sync and so opens the gate again.
   logic enable_meta, enable_sync;
+  logic enable_clk;
 
-  always_ff @(posedge clk_ref or negedge en)
+  lp_clock_gate enable_gate (.clk(clk_ref), .enable(!enable_sync), .gclk(enable_clk));
+
+  always_ff @(posedge enable_clk or negedge en)
     if (!en) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
@@ -69,7 +74,9 @@ module lp_counter (
   logic [15:0] limit;
   logic        pass_so_far;
 
-  // running count, the only wide register clocked every cycle
+  // running count, low bits every cycle, upper bits on their carry
+  localparam int LOW_BITS = 3;
+
   logic [15:0] timer;
 
   // mode changes and window events
@@ -117,29 +124,51 @@ module lp_counter (
 
   wire pass_now = !overflow && (tap == 2'b00 || (pass_so_far && ratio_ok));
 
-  // restart, hold or advance the running count
-  always_ff @(posedge clk_ref or negedge reset_n)
+  // restart or advance the running count
+  // The count runs on through DONE, where nothing reads it, and restarts
+  // from zero when test_en falls.
+  wire clear_timer = restart || settle_end || (report && testing);
+  wire start_timer = open_edge || report;
+
+  wire [15:0] timer_next = clear_timer ? 16'd0
+                         : start_timer ? 16'd1
+                         : timer + 16'd1;
+
+  // clock the upper bits on a carry out of the low bits or a load
+  wire  load_upper = clear_timer || start_timer || &timer[LOW_BITS-1:0];
+  logic upper_clk;
+
+  lp_clock_gate upper_gate (.clk(clk_ref), .enable(load_upper), .gclk(upper_clk));
+
+  always @(posedge clk_ref or negedge reset_n)
     if (!reset_n)
-      timer <= '0;
-    else if (restart || settle_end || phase == DONE || (report && testing))
-      timer <= '0;
-    else if (open_edge || report)
-      timer <= 16'd1;
+      timer[LOW_BITS-1:0] <= '0;
     else
-      timer <= timer + 16'd1;
+      timer[LOW_BITS-1:0] <= timer_next[LOW_BITS-1:0];
+
+  always @(posedge upper_clk or negedge reset_n)
+    if (!reset_n)
+      timer[15:LOW_BITS] <= '0;
+    else
+      timer[15:LOW_BITS] <= timer_next[15:LOW_BITS];
 
   // clock gates, one for each group of registers that loads together
   wire load_count   = report;
   wire load_limit   = settle_end | open_edge | report | judging;
   wire load_edges   = open_edge | (phase == WINDOW & rise);
   wire load_control = restart | settle_end | open_edge | report | valid | judge_end;
+  wire load_any     = load_count | load_limit | load_edges | load_control;
+  logic event_clk;
   logic count_clk, limit_clk, edges_clk, judge_clk, control_clk;
 
-  lp_clock_gate count_gate   (.clk(clk_ref), .enable(load_count),   .gclk(count_clk));
-  lp_clock_gate limit_gate   (.clk(clk_ref), .enable(load_limit),   .gclk(limit_clk));
-  lp_clock_gate edges_gate   (.clk(clk_ref), .enable(load_edges),   .gclk(edges_clk));
-  lp_clock_gate judge_gate   (.clk(clk_ref), .enable(judging),      .gclk(judge_clk));
-  lp_clock_gate control_gate (.clk(clk_ref), .enable(load_control), .gclk(control_clk));
+  // open the group gates only in a cycle in which one of them loads
+  lp_clock_gate event_gate (.clk(clk_ref), .enable(load_any), .gclk(event_clk));
+
+  lp_clock_gate count_gate   (.clk(event_clk), .enable(load_count),   .gclk(count_clk));
+  lp_clock_gate limit_gate   (.clk(event_clk), .enable(load_limit),   .gclk(limit_clk));
+  lp_clock_gate edges_gate   (.clk(event_clk), .enable(load_edges),   .gclk(edges_clk));
+  lp_clock_gate judge_gate   (.clk(event_clk), .enable(judging),      .gclk(judge_clk));
+  lp_clock_gate control_gate (.clk(event_clk), .enable(load_control), .gclk(control_clk));
 
   // reported count
   always_ff @(posedge count_clk or negedge reset_n)
