@@ -24,8 +24,9 @@ export SETUP_SLACK_MARGIN = 0.5
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
 
-# Build one small-buffer tree for clk_ref and each gated clock. The default
-# tree of clkbuf_16 with latency balancing and dummy loads put ten clkbuf_16
-# and a chain of delay buffers on the 50 MHz clock.
+# Buffer clk_ref alone with small clock buffers, without latency balancing or
+# dummy loads. Each gated clock is driven by its own gate cell, sized in the
+# RTL. The default tree put ten clkbuf_16 and a chain of delay buffers on the
+# 50 MHz clock.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-  -buf_list {sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2}
+  -clk_nets clk_ref -buf_list sky130_fd_sc_hd__clkbuf_1

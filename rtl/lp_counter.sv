@@ -21,20 +21,18 @@ module lp_counter (
   localparam logic [1:0] WINDOW = 2'b11;
   localparam logic [1:0] DONE   = 2'b10;
 
-  localparam logic [13:0] SETTLE_LAST = 14'h3fff;
   localparam logic [5:0]  LAST_EDGE   = 6'd63;
   localparam logic [15:0] FULL_SCALE  = 16'hffff;
   localparam logic [1:0]  LAST_TAP    = 2'b10;
 
   // reset synchronizer, asserted at once by en low
-  // Its clock stops once en is through, because both stages then hold a
-  // constant 1. en low clears enable_sync and so opens the gate again.
+  // It runs on the middle count bits' clock, which stays open on every
+  // clk_ref edge while enable_sync is low. Both stages hold a constant 1
+  // afterwards, so they need no clock of their own.
   logic enable_meta, enable_sync;
-  logic enable_clk;
+  logic mid_clk;
 
-  lp_clock_gate enable_gate (.clk(clk_ref), .enable(!enable_sync), .gclk(enable_clk));
-
-  always_ff @(posedge enable_clk or negedge en)
+  always_ff @(posedge mid_clk or negedge en)
     if (!en) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
@@ -74,10 +72,12 @@ module lp_counter (
   logic [15:0] limit;
   logic        pass_so_far;
 
-  // running count, low bits every cycle, upper bits on their carry
-  localparam int LOW_BITS = 3;
-
+  // running count
+  // Bits 1:0 count in Gray code (00 01 11 10), so that only one of the two
+  // flip-flops that switch every cycle toggles at a time.
   logic [15:0] timer;
+
+  wire low_full = timer[1] && !timer[0];   // binary 3
 
   // mode changes and window events
   wire test_start = test_sync & ~testing;
@@ -85,13 +85,25 @@ module lp_counter (
   wire restart    = test_start | test_stop;
   wire measuring  = phase == ARM || phase == WINDOW;
 
-  wire settle_end = phase == SETTLE && timer[13:0] == SETTLE_LAST;
-  wire timeout    = measuring && timer == limit;
+  // compare the low bits only once the upper ones match
+  wire       upper_equal = timer[15:2] == limit[15:2];
+  wire [1:0] low_held;
+
+  lp_hold_low #(.WIDTH(2)) compare_hold (.value(timer[1:0]), .enable(upper_equal), .held(low_held));
+
+  wire settle_end = phase == SETTLE && &timer[13:2] && low_full;
+  wire timeout    = measuring && upper_equal && low_held == {limit[1], ^limit[1:0]};
   wire open_edge  = phase == ARM && rise && !timeout;
   wire close_edge = phase == WINDOW && rise && edges == LAST_EDGE && !timeout;
   wire report     = !restart && (timeout || close_edge);
 
-  wire [15:0] result = timeout ? FULL_SCALE : timer;
+  // pass the count to count and limit only on an out edge
+  wire [15:0] timer_gated;
+
+  lp_hold_low #(.WIDTH(16)) sample_hold (.value(timer), .enable(rise), .held(timer_gated));
+
+  wire [15:0] timer_sample = {timer_gated[15:1], ^timer_gated[1:0]};
+  wire [15:0] result = timeout ? FULL_SCALE : timer_sample;
 
   // ratio of the reported tap to the last one within 2.00 +- 1.5 %
   // The new count n and a copy c of the last one in limit are judged bit by
@@ -105,8 +117,12 @@ module lp_counter (
   logic       shifted_out;   // bit i - 1 of c
   logic [1:0] carry_allowance, carry_low, carry_high;
 
-  // hold the bit select still outside the check to save power
-  wire [4:0] bit_index = timer[4:0] & {5{judging}};
+  // hold the bit select still outside the check
+  wire [4:0] index_gated;
+
+  lp_hold_low #(.WIDTH(5)) index_hold (.value(timer[4:0]), .enable(judging), .held(index_gated));
+
+  wire [4:0] bit_index = {index_gated[4:1], ^index_gated[1:0]};
   wire       first_bit = bit_index == 5'd0;
   wire       judge_end = judging && bit_index == LAST_BIT;
   wire       new_bit   = !bit_index[4] && count[bit_index[3:0]];
@@ -129,28 +145,49 @@ module lp_counter (
   // from zero when test_en falls.
   wire clear_timer = restart || settle_end || (report && testing);
   wire start_timer = open_edge || report;
+  wire load_timer  = clear_timer || start_timer;
 
-  wire [15:0] timer_next = clear_timer ? 16'd0
-                         : start_timer ? 16'd1
-                         : timer + 16'd1;
-
-  // clock the upper bits on a carry out of the low bits or a load
-  wire  load_upper = clear_timer || start_timer || &timer[LOW_BITS-1:0];
+  // clock bits 4:2 on the carry of 1:0, and 15:5 on the carry of both
+  wire  mid_full = low_full && &timer[4:2];
   logic upper_clk;
 
-  lp_clock_gate upper_gate (.clk(clk_ref), .enable(load_upper), .gclk(upper_clk));
+  lp_clock_gate mid_gate (
+    .clk    (clk_ref),
+    .enable (load_timer || low_full || !enable_sync),
+    .gclk   (mid_clk)
+  );
+
+  lp_clock_gate #(.DRIVE(2)) upper_gate (
+    .clk    (mid_clk),
+    .enable (load_timer || mid_full),
+    .gclk   (upper_clk)
+  );
 
   always @(posedge clk_ref or negedge reset_n)
     if (!reset_n)
-      timer[LOW_BITS-1:0] <= '0;
+      timer[1:0] <= 2'b00;
+    else if (clear_timer)
+      timer[1:0] <= 2'b00;
+    else if (start_timer)
+      timer[1:0] <= 2'b01;
     else
-      timer[LOW_BITS-1:0] <= timer_next[LOW_BITS-1:0];
+      timer[1:0] <= {timer[0], !timer[1]};
+
+  always @(posedge mid_clk or negedge reset_n)
+    if (!reset_n)
+      timer[4:2] <= '0;
+    else if (load_timer)
+      timer[4:2] <= '0;
+    else
+      timer[4:2] <= timer[4:2] + 3'd1;
 
   always @(posedge upper_clk or negedge reset_n)
     if (!reset_n)
-      timer[15:LOW_BITS] <= '0;
+      timer[15:5] <= '0;
+    else if (load_timer)
+      timer[15:5] <= '0;
     else
-      timer[15:LOW_BITS] <= timer_next[15:LOW_BITS];
+      timer[15:5] <= timer[15:5] + 11'd1;
 
   // clock gates, one for each group of registers that loads together
   wire load_count   = report;
@@ -162,13 +199,15 @@ module lp_counter (
   logic count_clk, limit_clk, edges_clk, judge_clk, control_clk;
 
   // open the group gates only in a cycle in which one of them loads
-  lp_clock_gate event_gate (.clk(clk_ref), .enable(load_any), .gclk(event_clk));
+  // The gated clocks get no buffer tree of their own, so each gate is sized
+  // for the registers it drives.
+  lp_clock_gate #(.DRIVE(2)) event_gate (.clk(clk_ref), .enable(load_any), .gclk(event_clk));
 
-  lp_clock_gate count_gate   (.clk(event_clk), .enable(load_count),   .gclk(count_clk));
-  lp_clock_gate limit_gate   (.clk(event_clk), .enable(load_limit),   .gclk(limit_clk));
-  lp_clock_gate edges_gate   (.clk(event_clk), .enable(load_edges),   .gclk(edges_clk));
-  lp_clock_gate judge_gate   (.clk(event_clk), .enable(judging),      .gclk(judge_clk));
-  lp_clock_gate control_gate (.clk(event_clk), .enable(load_control), .gclk(control_clk));
+  lp_clock_gate #(.DRIVE(4)) count_gate   (.clk(event_clk), .enable(load_count),   .gclk(count_clk));
+  lp_clock_gate #(.DRIVE(4)) limit_gate   (.clk(event_clk), .enable(load_limit),   .gclk(limit_clk));
+  lp_clock_gate #(.DRIVE(2)) edges_gate   (.clk(event_clk), .enable(load_edges),   .gclk(edges_clk));
+  lp_clock_gate #(.DRIVE(2)) judge_gate   (.clk(event_clk), .enable(judging),      .gclk(judge_clk));
+  lp_clock_gate #(.DRIVE(4)) control_gate (.clk(event_clk), .enable(load_control), .gclk(control_clk));
 
   // reported count
   always_ff @(posedge count_clk or negedge reset_n)
@@ -189,7 +228,7 @@ module lp_counter (
     else if (judging)
       limit <= {1'b0, limit[15:1]};
     else if (open_edge)
-      limit <= ~timer;
+      limit <= ~timer_sample;
     else if (report && testing)
       limit <= count;
     else
@@ -282,18 +321,22 @@ module lp_counter (
 endmodule
 
 // latch-based clock gate
-module lp_clock_gate (
+module lp_clock_gate #(
+  parameter int DRIVE = 1
+) (
   input  logic clk,
   input  logic enable,
   output logic gclk
 );
 
 `ifdef SYNTHESIS
-  sky130_fd_sc_hd__dlclkp_1 gate_cell (
-    .CLK  (clk),
-    .GATE (enable),
-    .GCLK (gclk)
-  );
+  if (DRIVE >= 4) begin : drive_4
+    sky130_fd_sc_hd__dlclkp_4 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+  end else if (DRIVE == 2) begin : drive_2
+    sky130_fd_sc_hd__dlclkp_2 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+  end else begin : drive_1
+    sky130_fd_sc_hd__dlclkp_1 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+  end
 `else
   logic enable_latched;
 
@@ -303,5 +346,21 @@ module lp_clock_gate (
 
   assign gclk = clk & enable_latched;
 `endif
+
+endmodule
+
+// bus held low while its consumers are idle
+// Kept as a module of its own, because synthesis otherwise moves the AND
+// gates behind the logic they are meant to hold still.
+(* keep_hierarchy *)
+module lp_hold_low #(
+  parameter int WIDTH = 1
+) (
+  input  logic [WIDTH-1:0] value,
+  input  logic             enable,
+  output logic [WIDTH-1:0] held
+);
+
+  assign held = value & {WIDTH{enable}};
 
 endmodule
