@@ -253,6 +253,23 @@ module lp_counter_tb;
     length[k] = intervals;
   endtask
 
+  // count the edges of the counter's gated clocks over a number of cycles
+  int group_edges = 0, middle_edges = 0, upper_edges = 0;
+  logic counting_edges = 1'b0;
+
+  always @(posedge dut.event_clk) if (counting_edges) group_edges++;
+  always @(posedge dut.mid_clk) if (counting_edges) middle_edges++;
+  always @(posedge dut.upper_clk) if (counting_edges) upper_edges++;
+
+  task automatic count_gated_edges(input int cycles);
+    group_edges = 0;
+    middle_edges = 0;
+    upper_edges = 0;
+    counting_edges = 1'b1;
+    repeat (cycles) @(negedge clk_ref);
+    counting_edges = 1'b0;
+  endtask
+
   initial begin
     bit got;
     int first;
@@ -416,6 +433,21 @@ module lp_counter_tb;
     pattern(4, 393, 56, 64);      // 25208
     self_test("one count low", four(3200, 6302, 12604, 25208), 0, 1'b0);
     use_generator = 1'b0;
+
+    // gated clocks in the wait: the register groups shut, bits 4:2 of the
+    // running count clocked once in 4 cycles and bits 15:5 once in 32
+    $display("case: clock gates in the wait");
+    start(300.0e3);
+    repeat (1000) @(negedge clk_ref);
+    count_gated_edges(4096);
+    $display("      in 4096 cycles: %0d group, %0d middle and %0d upper clock edges",
+             group_edges, middle_edges, upper_edges);
+    if (group_edges != 0)
+      fail($sformatf("register groups clocked %0d times in the wait", group_edges));
+    if (middle_edges != 1024)
+      fail($sformatf("bits 4:2 clocked %0d times in 4096 cycles, expected 1024", middle_edges));
+    if (upper_edges != 128)
+      fail($sformatf("bits 15:5 clocked %0d times in 4096 cycles, expected 128", upper_edges));
 
     $display("sel_errors = %0d", sel_errors);
     $display("failures = %0d", failures);
