@@ -26,13 +26,13 @@ module lp_counter (
   localparam logic [1:0]  LAST_TAP    = 2'b10;
 
   // reset synchronizer, asserted at once by en low
-  // It runs on the middle count bits' clock, which stays open on every
-  // clk_ref edge while enable_sync is low. Both stages hold a constant 1
-  // afterwards, so they need no clock of their own.
+  // It runs on the clock of the running count's upper bits, which passes
+  // every clk_ref edge while enable_sync is low. Both stages hold a constant
+  // 1 afterwards, so they need no faster clock.
   logic enable_meta, enable_sync;
-  logic mid_clk;
+  logic mid_clk, upper_clk;
 
-  always_ff @(posedge mid_clk or negedge en)
+  always_ff @(posedge upper_clk or negedge en)
     if (!en) begin
       enable_meta <= 1'b0;
       enable_sync <= 1'b0;
@@ -149,7 +149,6 @@ module lp_counter (
 
   // clock bits 4:2 on the carry of 1:0, and 15:5 on the carry of both
   wire  mid_full = low_full && &timer[4:2];
-  logic upper_clk;
 
   lp_clock_gate mid_gate (
     .clk    (clk_ref),
@@ -159,7 +158,7 @@ module lp_counter (
 
   lp_clock_gate #(.DRIVE(2)) upper_gate (
     .clk    (mid_clk),
-    .enable (load_timer || mid_full),
+    .enable (load_timer || mid_full || !enable_sync),
     .gclk   (upper_clk)
   );
 
