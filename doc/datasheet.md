@@ -200,7 +200,18 @@ These figures miss their rows in the CI run named under Electrical characteristi
 
 ## Counter
 
-lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only the synchronizers, the edge detector and the 16-bit running count are clocked every cycle. The other register groups load through five sky130_fd_sc_hd__dlclkp clock gates, so the counter adds little to the supply current while it waits.
+lp_counter synchronizes out, en and test_en with two flip-flops each and counts clk_ref cycles between rising edges of the synchronized out. Only seven flip-flops are clocked on every clk_ref edge. The running count is split in three parts, and each part above the lowest is clocked only on the carry out of the parts below it or when the count is loaded, so the count stays exact to one cycle. The register groups that load on events sit behind five sky130_fd_sc_hd__dlclkp gates, which hang behind one event gate that opens only in a cycle in which one of the groups loads. None of these groups is clocked while the counter waits.
+
+| Registers | Clocked |
+|---|---|
+| out and test_en synchronizers, out's edge detector, running count bits 1:0 (in Gray code) | every clk_ref cycle |
+| running count bits 4:2 | once in 4 cycles |
+| running count bits 15:5, en synchronizer | once in 32 cycles, and on every cycle while en is low and until its release is synchronized |
+| count, overflow and tap | on a report |
+| time-out limit | at the end of a wait, on the opening edge, on a report and in the 19 cycles of the ratio check |
+| window edge count | on each rising edge of out in a window |
+| ratio check | in the 19 cycles of the ratio check |
+| phase, self-test state, valid, st_done and st_pass | on a change of test_en, at the end of a wait, on the opening edge, on a report, in the cycle after it and at the end of the ratio check |
 
 | Step | What the counter does |
 |---|---|

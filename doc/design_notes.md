@@ -282,11 +282,11 @@ With an open sensor the oscillator does not stop at the upper rail of vctl. It s
 
 ### Counter over its cell budget
 
-The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells in 5243 um2 without fill and taps (flow bench), and Yosys alone maps it to 402 cells (`make counter-netlist`). About 340 of them are the counter without the self-test's ratio check. A ratio check in combinational logic took about 590 cells, so the check now runs bit by bit over the first 19 cycles of the wait after each tap, and st_done follows the last valid by those 19 cycles. The cell count was not cut further, because the counter's current, which the budget stands for, is 19.1 uA at tt against its 25 uA (isupply bench, `signoff sim` at tt).
+The plan budgets lp_counter at about 300 cells. The stock flow places 429 cells in 5243 um2 without fill and taps (flow bench), and Yosys alone maps it to 402 cells (`make counter-netlist`). About 340 of them are the counter without the self-test's ratio check. A ratio check in combinational logic took about 590 cells, so the check now runs bit by bit over the first 19 cycles of the wait after each tap, and st_done follows the last valid by those 19 cycles. The cell count was not cut further, because the counter's current, which the budget stands for, is 19.1 uA at tt against its 25 uA (isupply bench, `signoff sim` at tt). That figure came from the Yosys netlist on the kit's cell netlists, and the routed counter drew far more (see Counter current as routed).
 
 ### Supply current bench in two decks
 
-The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the synthesized netlist at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count clock every cycle, which is the counter's normal load between reports.
+The counter's netlist on the kit's cells holds about 25000 equations, and ngspice steps them at every edge of clk_ref. A deck with the counter alone took 184 s for 0.64 us of simulated time, so one deck with the converter and the counter for the 41.5 us that the converter needs would take hours. The isupply bench therefore runs two decks on the same corner and supply and adds their currents. The converter deck drives sel from the counter's own output cells (the kit's clkinv, nor3, and3 and nor2 with their inputs tied as with test_en low). The counter deck clocks the synthesized netlist at 50 MHz through 50 ohm with 1 ns edges and drives out at the converter's period, and takes the current over one whole output period during the 16384-cycle wait. In that wait the synchronizers, the edge detector and the running count's low bits clock every cycle, which is the counter's normal load between reports.
 
 The counter deck takes the Yosys netlist, without the clock-tree and hold buffers that the stock flow adds (27 more cells in the routed design), and the kit's cell netlists carry no junction areas on their transistors. Both make the counter's current read somewhat low. The row reads 59.5 uA against 90 uA, but the counter's share of it does not come from a routed, extracted netlist.
 
@@ -354,6 +354,36 @@ The first attempt was built and drawn in full and met both fit rows (R0 3434, 39
 ### Oscillator count past the settling time
 
 At typical_passives_low the vco bench counted nine pulses after the bias had settled, while meas found only eight rising crossings after that time, because one crossing fell between the last sample before tcount and the first after it. The frequency search then failed and every row of that crossing was not measured. A rise now counts as late only when the sample before it is past tcount, so the count never exceeds what meas finds, and the crossing reads 11.20 ns of ground phase and 136.6 ns of transfer phase. The three sign-off corners read as before.
+
+### Counter current as routed
+
+The supply current row held only because the isupply bench took the counter's Yosys netlist on the kit's cell netlists, at about 19 uA (see Counter over its cell budget). As the stock flow routed it and Magic extracted it, the counter drew 123.3 uA, which put the row at 177.8 uA against its 90 uA (table below). Two causes added up. The flow built every clock net from clkbuf_16 cells, a root and two leaves for each of the five gated clocks and for the gates on clk_ref, and a branch of its own for clk_ref's registers behind three clkbuf_16 delay buffers that balanced their latency against the gated clocks, so ten clkbuf_16 switched at 50 MHz. And 23 flip-flops and five gate cells took every clk_ref edge: the three synchronizers, the edge detector and all 16 bits of the running count.
+
+The counter now clocks seven flip-flops on every edge (the out and test_en synchronizers, the edge detector and the two low bits of the running count). The running count's bits 4:2 are clocked on the carry of bits 1:0, bits 15:5 on the carry of both, and every part on a load, so the count stays exact to one cycle. The reset synchronizer runs on the clock of bits 15:5, which passes every edge while enable_sync is low. The five group gates hang behind one event gate, which opens only in a cycle in which one of them loads. In the flow, CTS_ARGS builds a tree for clk_ref alone from clkbuf_1, without latency balancing or dummy loads, and each gated clock is driven by its own dlclkp, sized in the RTL for the registers behind it.
+
+The table gives the counter's current at tt in the wait after en rises. The report_power column is OpenROAD's report_power on the routed design (6_final.odb with its SPEF and the tt Liberty), with activity from an Icarus simulation of the routed netlist on the kit's cell models over 5 us of the wait (clk_ref at 50 MHz, out at a 0.518 us period, test_en low), divided by 1.8 V. The extracted column is the isupply bench (`signoff sim signoff/lapperiod.toml isupply --corner tt`) in a copy of the project with the bench that routes the counter and extracts its GDS with Magic (branch counter-bench at 3b354d7), with the commit's RTL and flow configuration.
+
+| Counter | Commit | report_power (uA) | Extracted, isupply (uA) |
+|---|---|---|---|
+| As before | 5a7c49d | 112.1 | 123.3 |
+| Split count, event gate, stock clock tree | a127400 | 134.1 | not run |
+| Split count, event gate, clkbuf_1 and clkbuf_2 trees | 2fce8f9 | 35.1 | 39.0 |
+| Gray low bits, three-level count, held loads, sized gates | 5667a5b | 23.1 | 24.0 |
+| The same with the reset synchronizer on the upper bits' clock | 2d4ae6f | 22.5 | 23.0 |
+
+With 2d4ae6f the isupply bench read 77.5 uA for the converter and the counter together (54.4 uA for the converter), and the counter's 23.0 uA is within the plan's 25 uA for it. In a window the counter draws 23.7 uA by report_power, against 22.5 uA in the wait. The routed counter has 433 cells in 4704.5 um2 without fill and taps, and the flow bench reads 10.620 ns of setup slack, 0.096 ns of hold slack and no violations. Of the 22.5 uA by report_power, the seven flip-flops clocked every cycle take 9.6 uA, the clk_ref tree of three clkbuf_1 4.5 uA and the gates on clk_ref and the middle bits' clock 2.4 uA. The synchronizers' depth leaves little of that to take out.
+
+### Gated clocks balanced with delay buffers
+
+With the running count split and the group gates behind the event gate, the stock clock tree drew more than before, 134.1 uA by report_power at a127400. CTS balanced clk_ref's registers against the now deeper gated clocks with eleven clkbuf_16 delay buffers, all switching at 50 MHz. `-no_insertion_delay` turns the balancing off, and the hold repair covers the skew instead.
+
+### Hold buffers on the running count's low bits
+
+Without latency balancing, the registers behind the event gate and a group gate got their clock 0.61 ns after the every-cycle flip-flops at ff in 2fce8f9 (0.17 against 0.78 ns, routed), most of it in the root and two leaf buffers that CTS gives every gated net, even one of two sinks. The hold repair put 29 dlygate4sd3 cells on the paths, and they drew 3.3 uA by report_power, 2.6 uA of it on the running count's three low bits, which toggle at 25, 12.5 and 6.25 MHz. CTS now buffers clk_ref alone and each gate drives its registers directly, which cut the skew to 0.42 ns and the repair to 10 dlygate4sd3 drawing 1.4 uA in 2d4ae6f.
+
+### Synthesis moved the hold gates
+
+The ratio check's bit select was already ANDed with judging, to hold it still outside the check, but synthesis moved the AND behind the select's multiplexers, so their select inputs followed the running count every cycle. A keep attribute on the ANDed wires did not stop it. The AND gates now sit in lp_hold_low, a module that synthesis keeps apart, which also holds the count's path to count and limit still between out edges and the low bits of the time-out compare until the upper bits match. The running count's low bits count in Gray code, so that no flip-flop of the count toggles every cycle and their fanout switches half as often.
 
 ## Open problems
 
