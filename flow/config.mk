@@ -23,3 +23,10 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export SETUP_SLACK_MARGIN = 0.5
 export HOLD_SLACK_MARGIN  = 0.1
 export TNS_END_PERCENT    = 100
+
+# Buffer clk_ref alone with small clock buffers, without latency balancing or
+# dummy loads. Each gated clock is driven by its own gate cell, sized in the
+# RTL. The default tree put ten clkbuf_16 and a chain of delay buffers on the
+# 50 MHz clock.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+  -clk_nets clk_ref -buf_list sky130_fd_sc_hd__clkbuf_1
