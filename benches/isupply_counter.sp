@@ -63,7 +63,8 @@ tran 2n $STOP_TIME
 
 * The counter waits 16384 reference cycles (328 us) after en before its first window,
 * far longer than this bench can run. Its current is taken in that wait, over one whole
-* period of out, while its synchronizers, edge detector and running count clock every cycle.
+* period of out, while its synchronizers, edge detector and running count clock as they do
+* between reports. A window draws about 5 % more, from its edge count and its held loads.
 let half = v(vdd)[0] / 2
 let t_first = -1
 let t_last = -1

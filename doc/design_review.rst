@@ -55,16 +55,13 @@ First review
        IP would draw about 165 uA against 90 uA, and an analog-only bench
        would not see it.
      - high
-     - Only the synchronizer, edge detector and running count are clocked
-       every cycle. The counter's netlist runs in the isupply bench.
-     - supply_current reads 68.3 uA at tt with the sensor, of which the
-       counter's synthesized netlist on the kit's cells draws 18.9 uA at
-       50 MHz (the CI run of commit 2f30118, every cell extracted). Five clock gates hold every register group but the
-       synchronizers, the edge detector and the running count. Routed by the
-       stock flow and extracted from its layout, the counter draws 123.3 uA
-       and the row reads 177.75 uA, so it fails (`signoff sim` at commit
-       b50c1c9, every analog cell and the counter extracted). The risk is
-       open.
+     - Only the synchronizers, the edge detector and the running count's two
+       low bits are clocked every cycle. The count's upper bits and every
+       register group sit behind clock gates. The routed counter, extracted
+       from its layout, runs in the isupply bench.
+     - supply_current reads 77.5 uA at tt with the sensor, of which the
+       routed and extracted counter draws 23.0 uA in its wait (`signoff sim`
+       at commit e608bae, every analog cell and the counter extracted).
    * - 5
      - With an open sensor or a pad shorted to vss the VCO sits at its floor,
        and a floor of 0.1 to 0.3 MHz reads 1.3 to 4 MOhm with overflow clear.
@@ -457,3 +454,9 @@ and 33 remain partly open, and the runs that keep them open are named.
        extracted cells): 0.073, 0.096 and 0.080 % from the best-fit line at
        tt, slow_cold and fast_hot, within the 0.10 % line, slow_cold at 96 %
        of it. Trims and crossings ran on the extracted cells.
+   * - 34
+     - The isupply bench ran the counter's Yosys netlist without junction
+       areas or clock tree. Routed and extracted, the counter drew 123 uA.
+     - high
+     - Seven always-clocked flip-flops, clkbuf_1 tree.
+     - supply_current, routed counter extracted.

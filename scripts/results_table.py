@@ -17,7 +17,7 @@ COMMAND_SOURCES = {
     "logic": "RTL around the model",
     "reset": "RTL",
     "flow": "routed counter",
-    "isupply": "{cells} and extracted counter",
+    "isupply": "{cells} with the sensor, and the routed counter extracted, in its wait",
 }
 
 

@@ -384,7 +384,7 @@ The counter deck costs 5.5 times what the Yosys netlist cost. At reltol 1e-3 its
 | reltol 3e-3 | 120.43 | 325 |
 | reltol 1e-3, method=trap | 131.96 | 388 |
 
-Every run used KLU and, but for the last, gear. No cheaper setting was found that reads as the tighter one does. The looser reltol values read 2 to 3 % low and trapezoidal integration 7 % high, and the window is already one output period. The rejected time points come from the truncation error, not from Newton, because a higher itl4 changed nothing. The bench therefore costs about 700 CPU s more than in the CI run of ed64b88 (see Run times).
+Every run used KLU and, but for the last, gear. No cheaper setting was found that reads as the tighter one does. The looser reltol values read 2 to 3 % low and trapezoidal integration 7 % high, and the window is already one output period. The rejected time points come from the truncation error, not from Newton, because a higher itl4 changed nothing. With the counter of 5a7c49d the bench cost about 700 CPU s more than in the CI run of ed64b88. With the counter that is clocked less (see Counter current as routed) the counter deck takes 410 CPU s, about 260 s more than the Yosys netlist's deck (see Run times).
 
 ### Counter current as routed
 
@@ -402,7 +402,7 @@ The table gives the counter's current at tt in the wait after en rises. The repo
 | Gray low bits, three-level count, held loads, sized gates | 5667a5b | 23.1 | 24.0 |
 | The same with the reset synchronizer on the upper bits' clock | 2d4ae6f | 22.5 | 23.0 |
 
-With 2d4ae6f the isupply bench read 77.5 uA for the converter and the counter together (54.4 uA for the converter), and the counter's 23.0 uA is within the plan's 25 uA for it. In a window the counter draws 23.7 uA by report_power, against 22.5 uA in the wait. The routed counter has 433 cells in 4704.5 um2 without fill and taps, and the flow bench reads 10.620 ns of setup slack, 0.096 ns of hold slack and no violations. Of the 22.5 uA by report_power, the seven flip-flops clocked every cycle take 9.6 uA, the clk_ref tree of three clkbuf_1 4.5 uA and the gates on clk_ref and the middle bits' clock 2.4 uA. The synchronizers' depth leaves little of that to take out.
+With the merged bench and counter (`signoff sim signoff/lapperiod.toml isupply --corner tt` at commit e608bae, every analog cell and the counter extracted) the isupply bench reads 77.47 uA for the converter and the counter together, 54.43 uA for the converter and 23.04 uA for the counter, within the plan's 25 uA for it. The counter deck took 410 CPU s there, against 835 s with the counter of 5a7c49d and 152 s with the Yosys netlist. In a window the counter draws 23.7 uA by report_power, against 22.5 uA in the wait. The routed counter has 433 cells in 4704.5 um2 without fill and taps, and the flow bench reads 10.620 ns of setup slack, 0.096 ns of hold slack and no violations. Of the 22.5 uA by report_power, the seven flip-flops clocked every cycle take 9.6 uA, the clk_ref tree of three clkbuf_1 4.5 uA and the gates on clk_ref and the middle bits' clock 2.4 uA. The synchronizers' depth leaves little of that to take out.
 
 ### Gated clocks balanced with delay buffers
 
