@@ -5,6 +5,9 @@ lapperiod period at 100 kOhm with sensor capacitance
 * extra capacitance from the pad to vss and across the sensor
 .param cpad_extra=0 cacross_extra=0
 
+* counting window's opening
+.param window_from=14u
+
 * supply and inputs
 vdd vdd 0 {vdd}
 xen en lp_enable
@@ -19,11 +22,16 @@ xcol vdd sens col_b lp_column rsens=100k cacross={cacross_extra}
 
 xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
 cout out 0 0.2p
+xstop out done lp_window_stop from={window_from} edges=5
 
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(done)
 
 .control
 set num_threads=1
+
+* Keep trtol at its default of 7. ngspice lowers it to 1 for the whole circuit once an XSPICE
+* device is present, which the convergence check was not run with.
+set xtrtol=7
 
 * Run the fixture's 2 pF column first, then 50 pF more from the pad to vss,
 * across the sensor, and split between them, then the light loads of 5, 10 and
@@ -32,7 +40,8 @@ set num_threads=1
 * the 50 pF column to the 2 pF one also settles slower than a restart, as the
 * open column's top node relaxes (to 0.002 % in 16 us at tt).
 foreach case 0 1 2 3 4 5 6
-  * Stop 3.3 us after each window opens, 5.5 periods of 0.6 us (20 % long).
+  * The window closes 3.3 us after it opens, 5.5 periods of 0.6 us (20 % long), but the run
+  * stops on its last edge.
   set window_from = 14u
   set window_to = 17.3u
   if $case = 0
@@ -67,7 +76,11 @@ foreach case 0 1 2 3 4 5 6
     alterparam cpad_extra = 20e-12
     alterparam cacross_extra = 0
   end
+  alterparam window_from = $window_from
   reset
+
+  * The stop is set again after each reset, which clears it
+  stop when v(done) < 0.5
   tran 2n $window_to
 
   * count 4 periods once settled

@@ -32,3 +32,20 @@ rsel2 sel2 0 500
 rsel3 sel3 0 500
 rsel4 sel4 0 500
 .ends lp_pad_select
+
+* stop flag, low after the given rising edges of out from the first one after from
+* The flop opens the count on an edge of out, so an out that is already high at from is not
+* counted as an edge.
+.subckt lp_window_stop out done from=0 edges=1
+varm arm 0 pwl(0 0 {from} 0 {from+1n} {vdd})
+abridge [out arm] [out_d arm_d] stop_bridge
+.model stop_bridge adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})
+aopen arm_d out_d null null opened opened_b open_flop
+.model open_flop d_dff
+agate [out_d opened] counted gate_and
+.model gate_and d_and
+acount counted left edge_count
+.model edge_count d_fdiv(div_factor=100000 i_count=1 high_cycles={edges})
+adrive [left] [done] done_drive
+.model done_drive dac_bridge(out_low=0 out_high=1 t_rise=2n t_fall=2n)
+.ends lp_window_stop
