@@ -23,13 +23,21 @@ xcol2 vdd sens c2_b lp_column rsens=1meg cacross=50e-12
 
 xdut vdd 0 sens en sel0 sel1 sel2 sel3 sel4 out lapperiod
 cout out 0 0.2p
+xstop out done lp_window_stop from=30u edges=14
 
-.save v(out) v(vdd)
+.save v(out) v(vdd) v(done)
 
 .control
 set num_threads=1
-* The run ends about 1.5 periods after the ten settled periods that the measure needs at
-* slow_cold, the slowest corner.
+
+* Keep trtol at its default of 7. ngspice lowers it to 1 for the whole circuit once an XSPICE
+* device is present, which the convergence check was not run with.
+set xtrtol=7
+
+* Stop on the 14th rising edge of out after 30 us, at least one period beyond the ten settled
+* periods that the measure needs. The count starts late, because the closing 50 pF column runs the
+* oscillator fast for about a dozen cycles after the step.
+stop when v(done) < 0.5
 tran 2n 107u
 let half = v(vdd)[0] / 2
 
