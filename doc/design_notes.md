@@ -39,7 +39,7 @@ The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator
 
 Since the run of a99ad6d (125 CPU-minutes) three things were added: the oscillator's bench biased by lp_bias, which waits 0.8 us for the bias in every point of its search, ten mismatch samples of the oscillator's phases, and three light loads in cap_period, each a restart from en. The clean-clone run of c85ba8e with them took 162.0 CPU-minutes (161 min 1 s user and 59 s system) and 22 min 0 s, over the 160 CPU-minute bar. Two cuts were made. The mismatch runs now take the ground phase and the gaps at 6.5 MHz, where they already search for the transfer phase, instead of in a second search at 4 MHz (88 CPU s a run at tt against about 117 s, ground phase 12.28 ns and gap 2.77 ns against 12.48 and 2.82 ns at 4 MHz), and the oscillator's search stops at 400 kHz, because the 133 kHz point of the 3 MOhm stretch range held no row. Dropping cap_period's 5 pF case was tried and undone, because it is the worst light load at slow_cold (0.178 % against 0.166 % for 10 and 20 pF). An earlier clean-clone run of 4b32a2a took 166.8 CPU-minutes and 25 min 17 s while other simulations shared the machine, which puts the cost of a busy machine at some 3 %.
 
-The cuts saved about 300 CPU s in the oscillator's mismatch runs (85 to 91 s each against 111 to 123 s), but the run of ed64b88 still took 162.0 CPU-minutes, the same as the run of c85ba8e, because the other benches took 2 to 10 % longer than in that run with the same decks (the ladder's samples 176 to 197 s against 165 to 195 s, the supply's 97 to 105 s against 85 to 102 s). CI is therefore over its 160 CPU-minute bar by about 2 CPU-minutes, about the run-to-run spread of this machine. On two cores it would still land within 120 minutes of wall time (about 81 minutes of simulation at two at a time). The next cut has to come from the twenty mismatch runs of the ladder and the supply, whose waits are set by the loop's settling after each tap step and after the start (see below), and it must be made before the macro's single extraction adds to the cost.
+The cuts saved about 300 CPU s in the oscillator's mismatch runs (85 to 91 s each against 111 to 123 s), but the run of ed64b88 still took 162.0 CPU-minutes, the same as the run of c85ba8e, because the other benches took 2 to 10 % longer than in that run with the same decks (the ladder's samples 176 to 197 s against 165 to 195 s, the supply's 97 to 105 s against 85 to 102 s). CI is therefore over its 160 CPU-minute bar by about 2 CPU-minutes, about the run-to-run spread of this machine. On two cores it would still land within 120 minutes of wall time (about 81 minutes of simulation at two at a time). The waits of the ladder, the supply and three other converter benches have since been counted in rising edges of out instead of fixed times (see Waits counted in output edges). Judged by single runs of each bench, that saves about 17 CPU-minutes a CI run, but a clean-clone CI run with those decks has not been made yet.
 
 For the run of a99ad6d the cost had been cut in four ways, and no row, corner or mismatch sample was dropped.
 
@@ -48,20 +48,25 @@ For the run of a99ad6d the cost had been cut in four ways, and no row, corner or
 - The oscillator's bench and the phase margin with 50 pF of sensor capacitance run in the drawn cells' configuration only, on the same extracted cells, where they ran twice before.
 - Every converter bench's start, waits and windows were cut to the settling that probe decks showed. A probe is a copy of a deck that writes every rising edge of out after en, run at tt, slow_cold and fast_hot (and typical_passives_high for the ladder and period). Each window now opens where the period is within 0.01 to 0.02 % of its final value at the slowest of those corners, and holds one period more than it counts with every period 15 % long (30 % on the ladder, whose units follow the resistor corner). Because a transient simulation is noiseless, a window of two to four settled periods gives the same mean as a longer one, and an even count cancels the ±0.002 % alternation of consecutive periods at the 2 ns step.
 
-The table gives each changed deck's simulated time and one figure before and after, at the corner where it lies nearest its limit or moved most. Before is the CI run of 2f30118 and after the CI run of a99ad6d, both on the extracted cells. Every figure of these benches at every corner moved by less than a tenth of its row's margin. The largest share is the wide linearity at tt, which moved 0.022 % against a tenth of 0.043 %, because its old 3 MOhm window still counted unsettled periods (see Linearity windows on unsettled periods).
+The table gives each changed deck's simulated time and one figure before and after, at the corner where it lies nearest its limit or moved most. Before is the CI run of 2f30118 and after the CI run of a99ad6d, both on the extracted cells. In the rows of the later commits, before is `signoff sim` of 40c8f69, whose figures equal those of the CI run of ed64b88, and after is `signoff sim` of the commit named, both on the extracted cells. Their figures at every corner and in every sample are in Waits counted in output edges. Every figure of these benches at every corner moved by less than a tenth of its row's margin. The largest share is the wide linearity at tt, which moved 0.022 % against a tenth of 0.043 %, because its old 3 MOhm window still counted unsettled periods (see Linearity windows on unsettled periods).
 
-| Bench | Simulated time, before and after | What changed | Figure | Before | After |
-|---|---|---|---|---|---|
-| ladder | 139.5 us, 107.2 us | windows of 4, 3, 2 and 2 periods after waits of 14, 10.5, 17.5 and 30.5 us | ladder_corners at fast_hot | 0.2738 % | 0.2764 % |
-| supply | 81.5 us, 64.2 us | windows of 4 periods, ramp of 4 us in place of 8 us, second window 12.5 us after the ramp | supply_mismatch, worst of 10 samples | 0.1103 % | 0.1101 % |
-| linearity | 152 us, 123.5 us | windows of 4, 4, 3 and 2 periods | linearity at slow_cold | 0.07541 % | 0.08173 % |
-| linearity_wide | 402 us, 340.5 us | windows of 4, 3, 2, 2 and 2 periods | linearity_wide at tt | 0.06656 % | 0.08864 % |
-| settling | 130 us, 107 us | step at 12 us in place of 18 us, edges written from 6 us | settling at slow_cold | 29.92 us | 31.09 us |
-| cap_settling | 130 us, 107 us | as settling | cap_settling at tt | 26.65 us | 29.53 us |
-| cap_period | 94 us, 71.2 us | windows of 4 periods from 14 us, 16 us for the 2 pF case | cap_period_move at fast_hot | 0.04929 % | 0.04874 % |
-| period | 59.5 us, 37 us | window of 4 periods from 28 us | period_corners at slow_cold | 12.31 % | 12.31 % |
-| model | converter 56 us, 37 us; loop record 18 us, 13 us | converter window as in the period bench | model at fast_hot | 0.0285 % | 0.02767 % |
-| isupply | converter 41.5 us, 17.3 us; counter 0.658 us, 0.618 us | current averaged over 4 settled periods from 14 us | supply_current at tt | 68.31 uA | 68.26 uA |
+| Bench | Simulated time, before and after | What changed | Figure | Before | After | Commit |
+|---|---|---|---|---|---|---|
+| ladder | 139.5 us, 107.2 us | windows of 4, 3, 2 and 2 periods after waits of 14, 10.5, 17.5 and 30.5 us | ladder_corners at fast_hot | 0.2738 % | 0.2764 % | a99ad6d |
+| supply | 81.5 us, 64.2 us | windows of 4 periods, ramp of 4 us in place of 8 us, second window 12.5 us after the ramp | supply_mismatch, worst of 10 samples | 0.1103 % | 0.1101 % | a99ad6d |
+| linearity | 152 us, 123.5 us | windows of 4, 4, 3 and 2 periods | linearity at slow_cold | 0.07541 % | 0.08173 % | a99ad6d |
+| linearity_wide | 402 us, 340.5 us | windows of 4, 3, 2, 2 and 2 periods | linearity_wide at tt | 0.06656 % | 0.08864 % | a99ad6d |
+| settling | 130 us, 107 us | step at 12 us in place of 18 us, edges written from 6 us | settling at slow_cold | 29.92 us | 31.09 us | a99ad6d |
+| cap_settling | 130 us, 107 us | as settling | cap_settling at tt | 26.65 us | 29.53 us | a99ad6d |
+| cap_period | 94 us, 71.2 us | windows of 4 periods from 14 us, 16 us for the 2 pF case | cap_period_move at fast_hot | 0.04929 % | 0.04874 % | a99ad6d |
+| period | 59.5 us, 37 us | window of 4 periods from 28 us | period_corners at slow_cold | 12.31 % | 12.31 % | a99ad6d |
+| model | converter 56 us, 37 us; loop record 18 us, 13 us | converter window as in the period bench | model at fast_hot | 0.0285 % | 0.02767 % | a99ad6d |
+| isupply | converter 41.5 us, 17.3 us; counter 0.658 us, 0.618 us | current averaged over 4 settled periods from 14 us | supply_current at tt | 68.31 uA | 68.26 uA | a99ad6d |
+| ladder | 107.2 us, 83.7 us at tt | taps stepped on the 19th, 13th, 11th and 10th rising edge of out, windows of 4, 2, 2 and 2 periods at the end of each hold, run stopped on the last | ladder_corners at fast_hot | 0.2582 % | 0.2648 % | 792a9d2 |
+| supply | 64.2 us, 53.2 us at tt | ramp on the 14th rising edge, stop 15 edges later, windows of 2 periods at the end of each hold | supply_mismatch, worst of 10 samples | 0.08627 % | 0.08527 % | 47b1369 |
+| cap_period | 123.1 us, 115.8 us at tt (seven cases) | each case stopped on its window's last edge | cap_period_move at tt | 0.04196 % | 0.04052 % | 6036c7e |
+| settling | 107 us, 97.1 us at tt | stopped on the 21st rising edge after the step | settling at slow_cold | 31.13 us | 31.13 us | 0814b2c |
+| cap_settling | 107 us, 96.0 us at tt | stopped on the 14th rising edge after 30 us | cap_settling at slow_cold | 29.79 us | 29.79 us | 0814b2c |
 
 The settling figure moves in steps of about one 5 us period with the oscillator's phase at the step, which is why cap_settling at tt moved by 2.9 us. The settling runs end about 1.5 periods after the ten settled periods that the measure needs at slow_cold. The supply ramp of 4 us is faster than the loop follows, as the old 8 us ramp was too (the period ran 37 % and 20 % short during them), and both give the same period at vdd_hi at tt. Folding the 2 pF reference of cap_period into the across-sensor run as a column change was tried at tt and dropped, because a restart from en settles sooner: closing a 50 pF column pushes about 30 pC into the pad, and opening it leaves the idle column's top node to relax for 16 us. A start at 1 MOhm or 800 kOhm, with the columns or taps stepped down, settles more slowly than the ascending order (47 us from en at 800 kOhm and tt). open_sensor is unchanged, because its figure is the longest interval without an edge in its 3 ms run, so a shorter run would move the figure at tt by far more than a tenth of its margin.
 
@@ -100,7 +105,70 @@ Drawn cells, signoff/lapperiod_core.toml:
 | startup | 4 | 3 | 4 |  |
 | vco | 198 | 160 | 236 | 10 runs, 85 to 91 |
 
-The ladder's and the supply's twenty mismatch runs and the oscillator's ten still take about two fifths of the CPU time. Their waits are set by the loop's settling after each tap step and after the start, so a further cut must come from a loop that settles in fewer cycles or from switching each tap a fixed number of out edges after the last, as lp_counter does, rather than at fixed times sized for the slowest corner.
+The tables above come from the CI run of ed64b88, before the waits were counted in output edges.
+
+### Waits counted in output edges
+
+The fixed waits were sized for the slowest corner in time, slow_cold or high passives, and every window held a spare period 15 to 30 % long. Typical, where every mismatch sample runs, and fast_hot, whose periods are about 20 % and 35 % shorter than slow_cold's on the ladder, therefore simulated more than they needed, the ladder at fast_hot some 75 % more. The ladder and supply decks now count the rising edges of out with XSPICE counters (an adc_bridge on out and a d_fdiv for each hold, which stays high for a set number of input edges) and step their taps or their supply on a counted edge, as lp_counter does. Each run ends on the last edge that it needs with `stop when`, and the tran line keeps a limit past the slowest case, so a loop that stalls leaves edges missing and fails. benches/holds.ctl turns the holds into the windows that windows.ctl counts, each window taking the last periods of its hold, and it fails the run when the counter and meas disagree on the edges. cap_period, settling and cap_settling keep their fixed windows and steps, and lp_window_stop in the fixture stops them a counted number of edges after a given time. No row, corner or sample was dropped, and every converter bench keeps `tran 2n`.
+
+ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present. Every deck with a counter therefore sets `xtrtol=7`, which keeps the time-step control that the convergence check was run with.
+
+| Deck | Holds, counted in rising edges of out | Windows |
+|---|---|---|
+| ladder | 19 from the start at 100 kOhm, then 13, 11 and 10 after each tap step | last 4, 2, 2 and 2 periods of each hold (the 200 kOhm window was 3) |
+| supply | 14 from the start at vdd_lo, then 15 from the start of the 4 us ramp | last 2 periods of each hold (were 4) |
+| cap_period | run stopped on the 5th rising edge after the window opens | unchanged, 4 periods from 14 us (16 us for 2 pF) |
+| settling | run stopped on the 21st rising edge after the step at 12 us | unchanged, the measure takes the last 10 periods |
+| cap_settling | run stopped on the 14th rising edge after 30 us, because the closing 50 pF column runs the oscillator fast for about a dozen cycles after the step | as settling |
+
+The holds come from probes, copies of the ladder and supply decks with every hold lengthened by 8 to 10 edges that write every rising edge of out, run with `signoff sim` at each corner on the extracted cells (commit 792a9d2 for the ladder, the supply deck of 47b1369 with longer holds). The table gives the edge of each hold from which every later period stays within 0.01 % of the hold's final period (the mean of its last four), counted from the hold's first edge, and the first edge of the bench's window. Each window's mean lay within 0.0055 % of the final period at every corner. At slow_cold single periods at 100 kOhm scatter by about 0.01 % once settled.
+
+| Hold | Window's edges | tt | slow_cold | fast_hot | High passives |
+|---|---|---|---|---|---|
+| ladder, 100 kOhm from the start | 15 to 19 | 13 | 12 | 13 | 11 |
+| ladder, 200 kOhm | 11 to 13 | 10 | 10 | 11 | 10 |
+| ladder, 400 kOhm | 9 to 11 | 8 | 8 | 9 | 8 |
+| ladder, 800 kOhm | 8 to 10 | 7 | 7 | 8 | 7 |
+| supply, vdd_lo from the start | 12 to 14 | 10 | 9 | 11 | |
+| supply, vdd_hi from the ramp | 13 to 15 | 11 | 10 | 12 | |
+
+The table compares every figure of the changed rows before (`signoff sim` of 40c8f69) and after (`signoff sim` of each deck as in its commit above), with a tenth of each row's margin, the margin taken from the CI run of ed64b88. The sample columns give the worst sample, and the largest move of any single sample. Every figure moved by less than a tenth of its row's margin. The largest share is cap_period_move_light at slow_cold, which moved 0.0030 % against 0.0078 %.
+
+| Row | Tenth of margin | tt | slow_cold | fast_hot | Samples at tt |
+|---|---|---|---|---|---|
+| ladder_corners | 0.124 % | 0.1838 to 0.1841 | 0.1759 to 0.1727 | 0.2582 to 0.2648 | |
+| ladder_deviation | 0.098 % | 0.0046 to 0.0041 | 0.0155 to 0.0086 | 0.0022 to 0.0032 | |
+| ladder_ratio | 0.116 % | | | | 3 sigma 0.3373 to 0.3431, each sample within 0.0044 |
+| ladder_deviation_mismatch | 0.099 % | | | | worst 0.0091 to 0.0081 |
+| supply | 0.0160 % | 0.0205 to 0.0223 | 0.0211 to 0.0202 | 0.0405 to 0.0433 | |
+| supply_deviation | 0.0995 % | 0.0055 to 0.0003 | 0.0036 to 0.0015 | 0.0013 to 0.0011 | |
+| supply_mismatch | 0.0114 % | | | | worst 0.0863 to 0.0853, each sample within 0.0040 |
+| supply_deviation_mismatch | 0.0995 % | | | | worst 0.0048 to 0.0037 |
+| cap_period_move | 0.0058 % | 0.04196 to 0.04052 | 0.00342 to 0.00342 | 0.03942 to 0.03942 | |
+| cap_period_move_light | 0.0078 % | 0.1669 to 0.1659 | 0.1779 to 0.1749 | 0.1610 to 0.1615 | |
+| cap_period_deviation | 0.098 % | 0.0048 to 0.0053 | 0.0213 to 0.0154 | 0.0038 to 0.0109 | |
+| settling | 16.9 us | 25.86 to 25.87 | 31.13 to 31.13 | 25.96 to 25.97 | |
+| settling_deviation | 0.099 % | 0.0018 to 0.0054 | 0.0085 to 0.0087 | 0.0009 to 0.0027 | |
+| cap_settling | 17.0 us | 29.65 to 29.65 | 29.79 to 29.79 | 24.85 to 24.85 | |
+| cap_settling_deviation | 0.098 % | 0.0008 to 0.0100 | 0.0155 to 0.0168 | 0.0010 to 0.0043 | |
+
+The figures are in %, except for the settling times. cap_period's windows open where they did, so its figures moved only through the numerics of the deck with its counter.
+
+CPU time was measured on this 8-core machine while other simulations shared it, which moves a run's CPU time by 10 % or more. Each deck of one corner was therefore run again directly in ngspice with `rusage all` after its tran line, from its signoff run folder, and the table gives ngspice's Newton iterations, which the load does not move, beside its CPU seconds. Where no such rerun was made, the ratio comes from the CPU seconds of the `signoff sim` runs (`time`, user and system).
+
+| Deck | tt | slow_cold | fast_hot | tt and ten samples (`time`) |
+|---|---|---|---|---|
+| ladder | 327712 to 245864 iterations (0.75), 263 to 197 s | 279774 to 273352 (0.98), 208 to 208 s | 388454 to 220345 (0.57), 290 to 167 s | 2947 to 2335 s (0.79) |
+| supply | 172076 to 139200 (0.81), 133 to 107 s | 160999 to 155061 (0.96), 120 to 113 s | 184404 to 126062 (0.68), 130 to 94 s | 1484 to 1386 s (0.93) |
+| cap_period | 717981 to 668175 (0.93), 454 to 427 s | `time` 450 to 399 s (0.89) | `time` 650 to 589 s (0.91) | |
+| settling | 213481 to 197527 (0.93), 148 to 139 s | same 20 edges after the step | 233554 to 206019 (0.88), 169 to 151 s | |
+| cap_settling | `time` 233 to 196 s (0.84) | `time` 185 to 181 s (0.98) | `time` 235 to 191 s (0.81) | |
+
+The two samples runs shared the machine with different work, so their ratio is less sure than the iteration counts at tt. The samples follow the nominal run closely, because they stop on the same counts (the ladder's samples end between 83.3 and 84.1 us, the nominal run at 83.7 us). The wall times of the CI run of ed64b88 times one less the ratio of each corner give about 10.3 CPU-minutes from the ladder (7.8 of them from its samples), 4.2 from the supply, 1.8 from cap_period, 1.0 from cap_settling and 0.4 from settling, about 17.6 CPU-minutes in all, 11 % of the 162.0 of that run. A clean-clone CI run has not been made with these decks, so the figure is an estimate from single runs.
+
+A current of 8 uA into the pad from en until the first edge of out was tried on the supply and cap_period decks. It brought the first edge at 300 kOhm and tt from 10.2 us to 2.1 us after en, because vctl then leaves its reset level near vdd five times faster, but the loop overshot and needed two more periods to settle (within 0.01 % from the 12th edge against the 10th). It was dropped, so every bench still starts from en as the converter does. Its CPU saving was not measured apart from the machine's load.
+
+After the cut, the oscillator's ten mismatch runs (about 880 CPU s in CI) are the largest block not cut. Each point of its search starts again from en and waits 0.8 us for lp_bias, and a change to its search lands the frequency elsewhere within the 0.5 % tolerance, which moves the transfer phase by up to 0.8 ns against a tenth of transfer_phase_mismatch's margin of 0.28 ns, so it was left as it is.
 
 ## Corner crossings
 
@@ -359,7 +427,7 @@ At typical_passives_low the vco bench counted nine pulses after the bias had set
 
 With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
 
-CI takes 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar (see Run times).
+CI took 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar. Counting the waits in output edges saves about 17 CPU-minutes by single runs of the changed benches, which a clean-clone run has yet to confirm (see Run times).
 
 The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
