@@ -17,7 +17,7 @@ lp_counter, a synthesized period counter on sky130_fd_sc_hd, counts 50 MHz refer
 
 ## Results
 
-Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described in the datasheet's Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). In that run the supply current added the current of the counter's synthesized netlist on the kit's cells to the converter's. The bench now simulates the routed counter extracted from its layout, and supply_current reads 177.75 uA at tt and fails (`signoff sim` at commit b50c1c9, see Supply current of the routed counter in [the design notes](doc/design_notes.md)). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
+Every figure below comes from the CI run named here, `signoff run` on both configurations (`.ci/run` in a clean clone of commit ed64b88 with an empty HOME on 8 cores, 21 min 57 s and 162.0 CPU-minutes, SIGNOFF OPEN on the converter with only the three rows of the pending list failing, and SIGNOFF PASS on the drawn cells). Rows whose status reads fail are the three on the pending list, described in the datasheet's Limitations. The converter benches simulate all seven analog cells (lp_bias, lp_divider, lp_ladder, lp_mux, lp_integrator, lp_sc and lp_vco) from their extracted layouts, capacitance only, with the top-level wires between the cells as estimated wire loads, because the cells are not yet assembled into one drawn macro. The Source column says "extracted cells" for those benches. The model row compares lp_model in Icarus, with parameters from block simulations at the same corner, with the converter on transistors. The counter's rows come from its RTL in Icarus (logic, reset) and from the stock flow (flow). In that run the supply current added the current of the counter's synthesized netlist on the kit's cells to the converter's. The bench now simulates the routed counter extracted from its layout, and supply_current reads 77.47 uA at tt, 23.04 uA of it the counter's, in its wait (`signoff sim` at commit e608bae, see Counter current as routed in [the design notes](doc/design_notes.md)). The noise figure is an estimate from .noise of the frozen transfer phase, because ngspice has no periodic noise analysis. The oscillator's rows, biased by the extracted lp_bias, and the phase margin with sensor capacitance run only in the drawn cells' configuration, on the same extracted cells as the converter benches. Margin is the distance of the worst figure from its limit, as a share of the limit. The mismatch column gives the range of the samples, or for the ladder ratio the 3-sigma band about the mean that the row judges.
 
 ### Converter (signoff/lapperiod.toml)
 

@@ -31,7 +31,7 @@ The block currents at tt are 0.97 uA for each bias output and 3.9 uA for lp_bias
 | lp_mux and the select drivers | 0.0 | | |
 | Sum | 54.5 | 34.4 (isupply) | 44 |
 
-The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator's first version came from two blocks. The integrator's second stage went from 14 to 20 units to hold vctl against the packet's charge step (see Summing node unsettled at the end of the transfer phase), which added 5.5 uA. The drawn oscillator drives 1.08 pF of extracted wiring over 528 capacitors (gph 87 fF, xfer 78 fF and tq 73 fF the largest), which took lp_vco from 4.0 to 14.2 uA at 3.86 MHz. The sensor current fell by 0.3 uA with the pad's series resistor. Holding the phases at the bias that lp_bias really gives then added 5.1 uA more to lp_vco (see Oscillator phases at the bias that lp_bias gives). With lp_vco from its schematic and every other cell extracted, the converter draws 44.4 uA, so about 10 uA of the oscillator's 19.3 uA is its wiring. The oscillator's wiring charge and its compensated delays are over its line in the plan's budget by 7.3 uA and the integrator by 3.5 uA. Neither was cut, because each fix that was run cost a row more than it saved (the integrator's recovery, the oscillator's transfer phase at slow_cold). With the counter included the supply_current row of 90 uA held at 73.4 uA while the bench took the counter from Yosys alone, and fails with the routed counter extracted from its layout (see Supply current of the routed counter).
+The 15 uA between the 34.4 uA of d2238eb and the 49.4 uA of the drawn oscillator's first version came from two blocks. The integrator's second stage went from 14 to 20 units to hold vctl against the packet's charge step (see Summing node unsettled at the end of the transfer phase), which added 5.5 uA. The drawn oscillator drives 1.08 pF of extracted wiring over 528 capacitors (gph 87 fF, xfer 78 fF and tq 73 fF the largest), which took lp_vco from 4.0 to 14.2 uA at 3.86 MHz. The sensor current fell by 0.3 uA with the pad's series resistor. Holding the phases at the bias that lp_bias really gives then added 5.1 uA more to lp_vco (see Oscillator phases at the bias that lp_bias gives). With lp_vco from its schematic and every other cell extracted, the converter draws 44.4 uA, so about 10 uA of the oscillator's 19.3 uA is its wiring. The oscillator's wiring charge and its compensated delays are over its line in the plan's budget by 7.3 uA and the integrator by 3.5 uA. Neither was cut, because each fix that was run cost a row more than it saved (the integrator's recovery, the oscillator's transfer phase at slow_cold). With the counter included the supply_current row of 90 uA held at 73.4 uA while the bench took the counter from Yosys alone, and holds at 77.47 uA with the routed counter extracted from its layout (see Counter current as routed).
 
 ## Run times
 
@@ -72,7 +72,7 @@ The settling figure moves in steps of about one 5 us period with the oscillator'
 
 The tables give each simulation's wall time in seconds in the CI run of ed64b88, from `python3 scripts/run_times.py build/signoff/NAME`. With at most eight simulations on eight cores, wall time is close to CPU time, except for the flow, which routes on two cores (about 317 CPU s in a run of `make flow`). The stability figure at tt in the drawn cells' configuration includes the wait for a free core.
 
-Since commit 3b354d7 the route runs in the build ahead of `signoff run` (`make counter-netlist`, about 330 CPU s on two cores), and the flow bench only checks its results, in about 3 s. Since commit b50c1c9 the isupply bench simulates the routed, extracted counter, and its counter deck takes 835 CPU s against 152 s (see Supply current of the routed counter). Neither change has had a CI run yet. Together they would put CI at about 174 CPU-minutes.
+Since commit 3b354d7 the route runs in the build ahead of `signoff run` (`make counter-netlist`, about 330 CPU s on two cores), and the flow bench only checks its results, in about 3 s. Since commit b50c1c9 the isupply bench simulates the routed, extracted counter, and its counter deck takes 410 CPU s at commit e608bae against 152 s for the Yosys netlist (see Counter current as routed). Neither change has had a CI run yet.
 
 Converter, signoff/lapperiod.toml:
 
@@ -431,14 +431,14 @@ The supply current bench took the counter from Yosys alone (402 cells) on the ki
 
 The build now routes the counter once (`flow/run.sh --route` into build/flow, from `make counter-netlist`) and extracts the routed layout 6_final.gds with Magic and the sky130A tech file, flat and capacitance only (scripts/extract_counter.tcl). scripts/counter_netlist.py writes build/lp_counter.spice in the deck's port order. It fails on a port that is missing, unexpected, unlabelled or connected to no device, on a transistor whose body is not on vdd (pfet) or vss (nfet), and on a node that touches capacitors only, such as a substrate node that no tap joins to vss. The netlist holds 6144 devices, as many as the 429 routed cells have in the kit's netlists, each with its junction areas, and 23042 capacitors of 4.08 pF in all, 0.78 pF of them between vdd and vss. The extraction takes 5 to 7 s (one CPU), against 227 s of wall time and about 330 CPU s for the route on two cores. The flow bench now runs `flow/run.sh --check` on those results and routes no more. It fails when they are missing or were routed from other versions of rtl/lp_counter.sv, flow/config.mk or flow/constraint.sdc.
 
-With the routed counter the row fails. The table gives `signoff sim signoff/lapperiod.toml isupply --corner tt` at each commit, every analog cell extracted. At b50c1c9 the counter netlist is the one that `make counter-netlist` built, which a second extraction with the committed scripts reproduced exactly. The CPU time of the Yosys netlist's deck comes from a scratch run of the same deck.
+With the counter of commit 5a7c49d routed, the row failed. The table gives `signoff sim signoff/lapperiod.toml isupply --corner tt` at each commit, every analog cell extracted. At b50c1c9 the counter netlist is the one that `make counter-netlist` built, which a second extraction with the committed scripts reproduced exactly. The CPU time of the Yosys netlist's deck comes from a scratch run of the same deck.
 
 | Counter netlist | counter_ua | idd_ua | CPU s of the counter deck |
 |---|---|---|---|
 | Yosys on the kit's cell netlists (commit 5a7c49d) | 18.93 | 73.36 | 152 |
 | Routed and extracted (commit b50c1c9) | 123.32 | 177.75 | 835 |
 
-The converter deck reads 54.43 uA in both (78 CPU s). A scratch run of the counter deck on the flow's 6_final.v mapped onto the kit's cell netlists, as the removed scripts/verilog_to_spice.py did, read 72.47 uA. The cells that the flow adds therefore take about 54 uA and the junctions and wiring about 51 uA more. The counter's clock tree and hold repair must shrink before the row can hold, and the bench itself does not change them.
+The converter deck reads 54.43 uA in both (78 CPU s). A scratch run of the counter deck on the flow's 6_final.v mapped onto the kit's cell netlists, as the removed scripts/verilog_to_spice.py did, read 72.47 uA. The cells that the flow added therefore took about 54 uA and the junctions and wiring about 51 uA more. The counter's clock tree and hold repair had to shrink before the row could hold (see Counter current as routed).
 
 The counter deck costs 5.5 times what the Yosys netlist cost. At reltol 1e-3 its 32581 equations take about 6 Newton iterations at each of about 3800 time points, and device evaluation takes 72 % of the time. Scratch runs of the same deck with the period of the run above, one or two side by side on the shared 8-core machine, gave:
 
@@ -488,9 +488,7 @@ The ratio check's bit select was already ANDed with judging, to hold it still ou
 
 With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
 
-CI took 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar. Counting the waits in output edges saves about 17 CPU-minutes by single runs of the changed benches, which a clean-clone run has yet to confirm (see Run times).
-
-With the routed counter extracted, the supply current at 100 kOhm and tt is 177.75 uA against the 90 uA of supply_current, and the counter draws 123.32 uA of it (see Supply current of the routed counter). The counter deck adds about 700 CPU s to CI, which would put it at about 174 CPU-minutes against its 160 CPU-minute bar.
+CI took 162.0 CPU-minutes in the clean-clone run of ed64b88, about 2 CPU-minutes over its 160 CPU-minute bar. Counting the waits in output edges saves about 17 CPU-minutes by single runs of the changed benches, and the routed counter's deck adds about 260 CPU s (410 CPU s at commit e608bae against 152 s for the Yosys netlist). A clean-clone run has yet to measure both (see Run times).
 
 The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
