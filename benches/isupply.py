@@ -75,7 +75,7 @@ def main():
     if os.path.exists(edges):
         os.remove(edges)
 
-    # converter with its select drivers over 40 periods
+    # converter with its select drivers, current over 4 settled periods
     converter = run_deck("isupply", {"$ROOT": ROOT, "$CELLS_HD": CELLS_HD}, [header, netlist], folder)
     for figure in ("converter_ua", "period_us"):
         if figure not in converter:
