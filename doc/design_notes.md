@@ -488,7 +488,7 @@ The ratio check's bit select was already ANDed with judging, to hold it still ou
 
 With 5 to 10 pF on the pad the 100 kOhm period moves by about 0.17 % against the 0.1 % of the sensor capacitance rows, and R0 is 5.5 to 6.2 kOhm against 4 kOhm, so the slope stays 1.8 % under 5 ps per ohm at tt. Both come from the integrator slewing on each packet at 100 kOhm, and the three rows cap_period_move_light, linearity_intercept and linearity_slope are on the pending list (see Period moved by light sensor capacitance and Offset R0 over its budget).
 
-CI took 218.1 CPU-minutes (216 min 49 s user and 1 min 17 s system) and 31 min 42 s of wall time in the clean-clone run of 761f3b8 on 8 cores, against its 160 CPU-minute bar, and 162.0 CPU-minutes in the run of ed64b88. Counting the waits in output edges was estimated to save about 17 CPU-minutes from single runs of the changed benches, a saving that this run does not separate, and the routed counter's deck adds about 260 CPU s (410 CPU s at commit e608bae and 398 CPU s in the run of 761f3b8, against 152 s for the Yosys netlist). In the run of 761f3b8 the benches whose decks did not change since ed64b88 (period, open_sensor, model, linearity, linearity_wide and vco) took 1.3 to 1.7 times their wall time in the run of ed64b88. The tables under Run times still give the run of ed64b88.
+CI took 218.1 CPU-minutes (216 min 49 s user and 1 min 17 s system) and 31 min 42 s of wall time in the clean-clone run of 761f3b8 on 8 cores, against its 160 CPU-minute bar, and 162.0 CPU-minutes in the run of ed64b88. A second clean-clone run, of 1c557f8 with the specification's locked limits beside the clone, exited 0 in 34 min 57 s and 238.3 CPU-minutes (236 min 58 s user and 1 min 20 s system), with the same figures on every failing row. Counting the waits in output edges was estimated to save about 17 CPU-minutes from single runs of the changed benches, a saving that this run does not separate, and the routed counter's deck adds about 260 CPU s (410 CPU s at commit e608bae and 398 CPU s in the run of 761f3b8, against 152 s for the Yosys netlist). In the run of 761f3b8 the benches whose decks did not change since ed64b88 (period, open_sensor, model, linearity, linearity_wide and vco) took 1.3 to 1.7 times their wall time in the run of ed64b88. The tables under Run times still give the run of ed64b88.
 
 The analog macro draws 54.5 uA at 100 kOhm and tt with its sensor, against the plan's 44 uA. lp_vco with lp_sc takes 19.3 uA against 12 uA, and lp_integrator 23.5 uA against 20 uA (see Supply current by block).
 
